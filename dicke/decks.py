@@ -1,0 +1,134 @@
+# ---------------------------------------------------------------------------
+# dicke/decks.py   whole-IP decks for the command benches
+# ---------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+from . import calibration, ngspice, sparams
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP_FILES = ("spice/dicke_switch.spice", "spice/qwave_line.spice")
+CLOCK_PERIOD = 100e-9
+CAL_STOP = 6.6e-6
+
+
+class Setting:
+    """What signoff hands a command bench: the corner's header, the cells, the run folder and the levels."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.corner = environ["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise ngspice.SimulationError(f"{missing} is not set: run this bench through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise ngspice.SimulationError(f"{path} does not exist")
+
+
+def _logic_file(setting):
+    """The d_cosim wrapper with its image linked into the run folder, since ngspice lowers the case of the path."""
+    image = ROOT / "build/rtl/sar_cal.vvp"
+    if not image.is_file():
+        raise ngspice.SimulationError(f"{image} is missing: run make rtl first")
+    link = setting.folder / "sar_cal.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = (ROOT / "spice/sar_cal.spice").read_text().replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp")
+    wrapper = setting.folder / "sar_cal_cosim.spice"
+    wrapper.write_text(text)
+    return wrapper
+
+
+def deck(setting, title, body, logic="cosim", params=""):
+    """A whole-IP deck: header, cells, top level, logic (cosim or static), harness, then the body."""
+    logic_file = _logic_file(setting) if logic == "cosim" else ROOT / "benches/lib/sar_cal_static.spice"
+    lines = [f"* {title}", f".include {setting.header}", f".include {setting.netlist}"]
+    lines += [f".include {ROOT / name}" for name in TOP_FILES]
+    lines += [f".include {logic_file}", f".include {ROOT / 'benches/lib/harness.spice'}"]
+    if params:
+        lines.append(f".param {params}")
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+CALIBRATION_BODY = """
+Vsel     sel_s     0        0
+Rcom     common    0        50
+Rta      throw_a   0        50
+Rtb      throw_b   0        50
+
+.control
+tran 1n {stop} 0 2n
+meas tran mismatch_check find v(xdut.vbp) at=0
+meas tran done_level find v(cal_done) at={stop}
+meas tran fail_level find v(cal_fail) at={stop}
+meas tran bit0 find v(code0) at={stop}
+meas tran bit1 find v(code1) at={stop}
+meas tran bit2 find v(code2) at={stop}
+meas tran bit3 find v(code3) at={stop}
+meas tran bit4 find v(code4) at={stop}
+meas tran bit5 find v(code5) at={stop}
+.endc
+"""
+
+
+def calibrate(setting, vref=0.1, name="calibration"):
+    """Run the start-up calibration with the logic. Returns (code, cal_fail, mismatch check value)."""
+    body = CALIBRATION_BODY.replace("{stop}", f"{CAL_STOP:g}")
+    text = ngspice.run(deck(setting, f"calibration at {setting.corner}", body, params=f"vref_v={vref:g}"),
+                       setting.folder, name)
+    found = ngspice.values(text, ["done_level", "fail_level", "mismatch_check"] + [f"bit{bit}" for bit in range(6)])
+    if calibration.logic_level(found["done_level"], setting.vdd) != 1:
+        raise ngspice.SimulationError("cal_done never rose")
+    code = calibration.code_from_levels([found[f"bit{bit}"] for bit in range(6)], setting.vdd)
+    return code, calibration.logic_level(found["fail_level"], setting.vdd), found["mismatch_check"]
+
+
+def static_params(code, selected, replica_code=0, replica_on=0):
+    """.param values of the static logic: the held code on the side that selected turns on."""
+    en_a, en_b = (0, 1) if selected == "a" else (1, 0)
+    return (f"st_code={code} st_rcode={replica_code} st_rep_en={replica_on} st_cmp_en={replica_on} "
+            f"st_en_a={en_a} st_en_b={en_b} st_done=1 st_fail=0")
+
+
+VECTORS = " ".join(f"s_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3))
+
+SWEEP_BODY = f"""
+Vsel     sel_s     0        0
+Vp1      common    0        dc 0 ac 1 portnum 1 z0 50
+Vp2      throw_a   0        dc 0 ac 0 portnum 2 z0 50
+Vp3      throw_b   0        dc 0 ac 0 portnum 3 z0 50
+
+.control
+op
+let check = v(xdut.vbp)
+echo "static_check = $&check"
+sp lin 31 125e9 155e9 0
+wrdata state_a.txt {VECTORS}
+alterparam st_en_a=1
+alterparam st_en_b=0
+reset
+sp lin 31 125e9 155e9 0
+wrdata state_b.txt {VECTORS}
+.endc
+"""
+
+
+def same_sample(static, check):
+    """The static run must reproduce the calibration's mismatch draw, which vbp shows to within 0.1 mV."""
+    if abs(static - check) > 1e-4:
+        raise ngspice.SimulationError(f"vbp is {static:.6f} V in the static run and {check:.6f} V in the calibration")
+
+
+def sparameters(setting, code, check, temp=None, name="sweep"):
+    """S-parameters of both states with the code held by static logic: {selected throw: Network}."""
+    body = SWEEP_BODY if temp is None else f".temp {temp:g}\n" + SWEEP_BODY
+    text = ngspice.run(deck(setting, f"S-parameters at {setting.corner}", body, logic="static",
+                            params=static_params(code, "a")), setting.folder, name)
+    if temp is None:
+        same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
+    return {selected: sparams.read_wrdata(setting.folder / f"state_{selected}.txt") for selected in ("a", "b")}

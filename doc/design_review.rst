@@ -1,0 +1,122 @@
+Design review of the architecture
+=================================
+
+1. Findings
+-----------
+
+The architecture was read against the specification before any circuit was
+drawn, and each fault found was worked through a concrete case. The table
+below keeps each finding with its fix and the bench, test or recorded run that
+covers it. Findings R1 to R11 come from the first review of the plan, and
+C1 and C2 from a second reading of the plan as fixed. Figures quoted here are
+schematic figures from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - One shunt sized for 15 fF off capacitance gives 7.5 ohm or more on
+       resistance and 16 to 18 dB isolation. Sized for 3 ohm it gives 46 fF,
+       3.95 dB loss and under 10 dB return loss.
+     - serious
+     - Three npn13G2 of Nx 10 per side. The off shunt is the throw-side
+       capacitor of the pi, the resonator takes only its excess, and the
+       lines are centred at 145 GHz with the junction capacitor 15% low.
+       The resonator is 72 pH, set by a sweep of the passive network at tt
+       and ss_hot, because the drawn shunt with its wiring is 34 fF.
+     - sparam rows at every corner
+   * - R2
+     - With the emitter current forced, the replica's V_EC holds the
+       saturation offset and the base current's drop in the collector
+       resistance, so the search stops at code 7 (ss_hot) with 19.8 dB.
+     - serious
+     - A twin replica with the same drive and no forced current. Kit
+       resistors put (V_forced + vss)/2 and (V_twin + vref)/2 on the
+       comparator inputs, so I_F x Ron is compared with vref.
+     - replica_tracking row at every corner, isolation row after the
+       bench's own calibration
+   * - R3
+     - Centred at 140 GHz, return loss at 155 GHz on the slow corner is
+       9.4 dB at the selected throw.
+     - serious
+     - Centring at 145 GHz and the junction trim of R1.
+     - return loss rows at ss_cold and ss_hot
+   * - R4
+     - A 140 GHz burst needs about 0.18 ps steps, so a whole calibration in
+       the same transient takes hours.
+     - serious
+     - The sparam and function benches calibrate in a first run and hold the
+       code as static levels through the same buffers in a second, short
+       run. The second run checks that it draws the same mismatch sample.
+     - CI run time, logged per bench and corner
+   * - R5
+     - A model of Ron and a lossless Coff misses the 0.5 dB agreement row.
+     - serious
+     - The model adds an off-state series resistance.
+     - model_agreement row (the model is not built yet)
+   * - R6
+     - Capturing one cycle after the trial leaves 100 ns for a replica that
+       settles with 260 ns at low codes on ss_cold.
+     - minor
+     - Seven-cycle steps with the capture at the end of the fifth cycle.
+     - cal bench at ss_cold, logic bench case with a lagging comparator
+   * - R7
+     - At code 0 in the settle cycles, I_F/N drives the replica emitter
+       towards vdd and the first trial starts from saturation.
+     - serious
+     - The replica DACs hold code 32 in the settle cycles, and the force
+       source has a compliance clamp.
+     - cal bench (first_diff_mv), logic bench settle case
+   * - R8
+     - At cal_done one main DAC turns on with no partner turning off, and
+       its kick on vbp leaves a 3 to 21% error at 50 ns.
+     - serious
+     - The selected side is enabled into the dump four cycles before
+       cal_done. vbp and vbc each have a branch of about 100 uA and
+       cap_cmim decoupling.
+     - state bench, which includes the first turn-on (first_on_error_pct)
+   * - R9
+     - A continuous-time comparator never reset between steps carries the
+       last answer into the next, and 21% of thresholds end in cal_fail.
+     - serious
+     - The comparator is parked in the fail state in the first cycle of
+       every step.
+     - logic bench case with a lagging comparator, cal bench at ss_hot and
+       ss_cold
+   * - R10
+     - No single forced current serves a vref of 80 to 120 mV.
+     - minor
+     - vref is a bench reference of 100 mV within 3%, held through its
+       source impedance.
+     - every calibrating bench, drift bench at vref + 3%
+   * - R11
+     - At ss_hot no code may pass within the plan's own tolerances, and
+       cal_fail then flags a good part.
+     - minor
+     - A search in which no code passes holds code 63 with cal_done and
+       without cal_fail.
+     - logic bench no-code-passes case, sparam bench at ss_hot
+   * - C1
+     - A comparator stuck in its parked state makes every trial fail, so
+       code 63 is held without cal_fail. Code 63 is the best RF case, so
+       every RF and power row still passes.
+     - serious
+     - The function bench finds the lowest passing code from a static
+       sweep of the replica on the same mismatch sample and prints the held
+       code's offset from it. The cal bench prints cycles only when cal_done
+       rose without cal_fail.
+     - calibration_code row (0 to 5 codes) at every corner
+   * - C2
+     - A part calibrated at -20 C with vref 3% high keeps its code while it
+       warms to 85 C. The part of Ron that depends on base current grows
+       with kT/q, and isolation can fall under 20 dB.
+     - serious
+     - The drift bench calibrates at ss_cold with vref at 103 mV and
+       measures isolation at 85 C with the code held.
+     - isolation_after_drift row at ss_cold

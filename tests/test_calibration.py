@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# tests/test_calibration.py   code reading and the static check of it
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from dicke import calibration
+from dicke.ngspice import SimulationError
+
+
+def test_code_from_levels_lsb_first():
+    assert calibration.code_from_levels([1.2, 0, 0, 0, 0, 0.01], 1.2) == 1
+    assert calibration.code_from_levels([0, 0, 0, 0, 0, 1.19], 1.2) == 32
+    assert calibration.code_from_levels([1.2, 1.2, 0, 1.2, 0, 1.2], 1.2) == 43
+
+
+def test_half_level_fails():
+    with pytest.raises(SimulationError):
+        calibration.code_from_levels([0.6, 0, 0, 0, 0, 0], 1.2)
+    with pytest.raises(SimulationError):
+        calibration.code_from_levels([0, 0, 0], 1.2)
+
+
+@pytest.mark.parametrize("threshold", [1, 2, 23, 32, 33, 62, 63])
+def test_sweep_finds_threshold(threshold):
+    margins = {code: (code - threshold + 0.5) * 1e-3 for code in range(64)}
+    assert calibration.lowest_passing(margins) == threshold
+
+
+def test_lowest_pass_wins_over_a_later_dip():
+    margins = {code: -1e-3 for code in range(64)}
+    margins.update({code: 2e-3 for code in range(40, 64)})
+    margins[45] = -1e-4
+    assert calibration.lowest_passing(margins) == 40
+
+
+def test_no_code_passes():
+    assert calibration.lowest_passing({code: -1.0 for code in range(64)}) is None
+
+
+def test_incomplete_sweep_fails():
+    with pytest.raises(SimulationError):
+        calibration.lowest_passing({code: 1.0 for code in range(40)})
+
+
+def test_offsets_in_both_directions():
+    assert calibration.code_offset(27, 23) == 4
+    assert calibration.code_offset(23, 27) == -4
+    assert calibration.code_offset(63, None) == 0
+    assert calibration.code_offset(40, None) == -23
