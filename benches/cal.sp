@@ -11,6 +11,9 @@ Rta      throw_a   0        50
 Rtb      throw_b   0        50
 
 .control
+set num_threads=1
+save v(vdd) v(vref) v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(xdut.cmp_p) v(xdut.cmp_m) v(xdut.cmp_out) v(vdd_s) v(vdrive_s) vvdd#branch vvdrive#branch
 tran 1n 6.6u 0 2n
 
 * Clock edge n after the release lies at 350 ns + (n - 1) x 100 ns. The first
@@ -33,9 +36,22 @@ meas tran verify_diff find diff at=5545n
 meas tran p_core      avg pcore from=6.4u to=6.6u
 meas tran p_drive     avg pdrv from=6.4u to=6.6u
 
-let fail     = fail_level > half
-let done     = done_level > half
-let code     = (bit0 > half) + 2*(bit1 > half) + 4*(bit2 > half) + 8*(bit3 > half) + 16*(bit4 > half) + 32*(bit5 > half)
+* Every decision must agree with the replica outside the comparator's
+* offset band. A comparator that never leaves its parked fail state ends at
+* code 63 without cal_fail, and only this check tells it from a real result.
+let margin = v(xdut.cmp_p) - v(xdut.cmp_m)
+let band   = 2m
+let decision_errors = 0
+foreach capture 1345n 2045n 2745n 3445n 4145n 4845n 5545n
+  meas tran margin_at find margin at=$capture
+  meas tran answer_at find v(xdut.cmp_out) at=$capture
+  let wrong = ((margin_at gt band) and (answer_at lt half)) or ((margin_at lt -band) and (answer_at gt half))
+  let decision_errors = decision_errors + wrong
+end
+
+let fail     = fail_level gt half
+let done     = done_level gt half
+let code     = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half) + 32*(bit5 gt half)
 let cycles   = ceil((t_done - 320n)/100n)
 let power_mw = (p_core + p_drive)*1e3
 let first_diff_mv  = first_diff*1e3
@@ -45,9 +61,11 @@ echo "cal_fail = $&fail"
 echo "first_diff_mv = $&first_diff_mv"
 echo "verify_diff_mv = $&verify_diff_mv"
 echo "power_mw = $&power_mw"
+echo "decision_errors = $&decision_errors"
 
-* cycles count only for a calibration that ended without cal_fail
-if done & (fail = 0)
+* cycles count only for a calibration that ended without cal_fail and with
+* every decision right
+if done and (fail eq 0) and (decision_errors eq 0)
   echo "cycles = $&cycles"
 end
 .endc

@@ -11,12 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dicke import decks, sparams  # noqa: E402
 
 VREF_HIGH = 0.103
+COLD_C = -20
 HOT_C = 85
 
 
 def main():
     setting = decks.Setting()
-    code, failed, check = decks.calibrate(setting, vref=VREF_HIGH)
+    code, failed, check = decks.calibrate(setting, vref=VREF_HIGH, temp=COLD_C)
     networks = decks.sparameters(setting, code, check, temp=HOT_C)
     figures = sparams.worst([sparams.state_figures(network, selected) for selected, network in networks.items()])
     print(f"code = {code}")

@@ -26,8 +26,10 @@ Rta      throw_a   0        50
 Rtb      throw_b   0        50
 
 .control
+set num_threads=1
+save v(vdrive) v(xdut.vbp) v(xdut.cmp_p) v(xdut.cmp_m) v(src) v(throw_a) v(throw_b)
 op
-let check = v(xdut.vbp)
+let check = v(vdrive) - v(xdut.vbp)
 echo "static_check = $&check"
 
 * static replica sweep, main DACs off as during the search

@@ -11,6 +11,8 @@ Rta      throw_a   0        50
 Rtb      throw_b   0        50
 
 .control
+set num_threads=1
+save v(vdd) v(cal_done) l.xdut.xlfa.l1#branch l.xdut.xlfb.l1#branch
 tran 1n 8u 0 2n
 
 * Base current flows from the DAC's line into the base, against the sense of

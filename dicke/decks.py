@@ -62,8 +62,11 @@ Rta      throw_a   0        50
 Rtb      throw_b   0        50
 
 .control
+set num_threads=1
+save v(vdrive) v(xdut.vbp) v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 1n {stop} 0 2n
-meas tran mismatch_check find v(xdut.vbp) at=0
+let gate_drive = v(vdrive) - v(xdut.vbp)
+meas tran mismatch_check find gate_drive at=0
 meas tran done_level find v(cal_done) at={stop}
 meas tran fail_level find v(cal_fail) at={stop}
 meas tran bit0 find v(code0) at={stop}
@@ -76,9 +79,11 @@ meas tran bit5 find v(code5) at={stop}
 """
 
 
-def calibrate(setting, vref=0.1, name="calibration"):
+def calibrate(setting, vref=0.1, temp=None, name="calibration"):
     """Run the start-up calibration with the logic. Returns (code, cal_fail, mismatch check value)."""
     body = CALIBRATION_BODY.replace("{stop}", f"{CAL_STOP:g}")
+    if temp is not None:
+        body = f".temp {temp:g}\n" + body
     text = ngspice.run(deck(setting, f"calibration at {setting.corner}", body, params=f"vref_v={vref:g}"),
                        setting.folder, name)
     found = ngspice.values(text, ["done_level", "fail_level", "mismatch_check"] + [f"bit{bit}" for bit in range(6)])
@@ -104,8 +109,9 @@ Vp2      throw_a   0        dc 0 ac 0 portnum 2 z0 50
 Vp3      throw_b   0        dc 0 ac 0 portnum 3 z0 50
 
 .control
+set num_threads=1
 op
-let check = v(xdut.vbp)
+let check = v(vdrive) - v(xdut.vbp)
 echo "static_check = $&check"
 sp lin 31 125e9 155e9 0
 wrdata state_a.txt {VECTORS}
@@ -119,9 +125,9 @@ wrdata state_b.txt {VECTORS}
 
 
 def same_sample(static, check):
-    """The static run must reproduce the calibration's mismatch draw, which vbp shows to within 0.1 mV."""
+    """The static run must reproduce the calibration's mismatch draw, which the gate drive on vbp shows to within 0.1 mV."""
     if abs(static - check) > 1e-4:
-        raise ngspice.SimulationError(f"vbp is {static:.6f} V in the static run and {check:.6f} V in the calibration")
+        raise ngspice.SimulationError(f"vbp gate drive is {static:.6f} V in the static run and {check:.6f} V in the calibration")
 
 
 def sparameters(setting, code, check, temp=None, name="sweep"):

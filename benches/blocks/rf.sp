@@ -1,7 +1,7 @@
 * passive RF network with the shunts driven from ideal base currents
 .include ../../spice/qwave_line.spice
 
-.param ion=0.87m lres=140p cblkw=14.1u
+.param ion=0.87m lres=72p cblkw=14.1u
 Vp1   p1  0  dc 0 ac 1 portnum 1 z0 50
 Vp2   p2  0  dc 0 ac 0 portnum 2 z0 50
 Vp3   p3  0  dc 0 ac 0 portnum 3 z0 50
@@ -24,6 +24,7 @@ Rfa   bfa 0 100k
 Xdut  na ba ca nb bb cb 0 shunt_pair
 
 .control
+set num_threads=1
 op
 sp lin 7 125e9 155e9 0
 let il  = -db(s_2_1)

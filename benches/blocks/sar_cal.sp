@@ -82,6 +82,7 @@ Cl22    b_cal_done  0   5f
 Cl23    b_cal_fail  0   5f
 
 .control
+set num_threads=1
 save vdd clk rst_n b_cal_done b_code0 b_code1 b_code2 b_code3 b_code4 b_code5
 tran 1n 6.4u
 

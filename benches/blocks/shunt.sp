@@ -16,14 +16,21 @@ Cfb     bfb   0     1p
 Xdut    ea ba 0 eb bb 0 0 shunt_pair
 
 .control
-op
-sp lin 3 125e9 155e9 0
-let zon  = 50*(1+s_1_1)/(1-s_1_1)
+set num_threads=1
+foreach ua 100 200 300 450 600 870 1200 1600 2000 2600
+  let ib = $ua*1e-6
+  alterparam ibase=$&ib
+  reset
+  op
+  sp lin 3 125e9 155e9 0
+  let zon  = 50*(1+s_1_1)/(1-s_1_1)
+  let ron  = real(zon)
+  meas sp ron_on find ron at=140e9
+  echo "ron_$ua = $&ron_on"
+end
 let zoff = 50*(1+s_2_2)/(1-s_2_2)
-let ron  = real(zon)
 let boff = imag(1/zoff)
-meas sp ron_on find ron at=140e9
 meas sp boff_s find boff at=140e9
 let coff_ff = boff_s/(2*3.14159265*140e9)*1e15
-print coff_ff
+echo "coff_ff = $&coff_ff"
 .endc
