@@ -86,7 +86,7 @@ def main():
     setting = decks.Setting()
     code, failed, check = decks.calibrate(setting)
 
-    params = "st_code=0 st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
+    params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
     text = ngspice.run(decks.deck(setting, f"function at {setting.corner}", RUNS, logic="static", params=params),
                        setting.folder, "static")
     decks.same_sample(ngspice.values(text, ["static_check"])["static_check"], check)

@@ -93,7 +93,7 @@ schematic figures from the runs named in the last column.
      - No single forced current serves a vref of 80 to 120 mV.
      - minor
      - vref is a bench reference of 100 mV within 3%, held through its
-       source impedance.
+       source impedance, and I_F is vref / 3.4 ohm (C2).
      - every calibrating bench, drift bench at vref + 3%
    * - R11
      - At ss_hot no code may pass within the plan's own tolerances, and
@@ -107,16 +107,22 @@ schematic figures from the runs named in the last column.
        code 63 is held without cal_fail. Code 63 is the best RF case, so
        every RF and power row still passes.
      - serious
-     - The function bench finds the lowest passing code from a static
-       sweep of the replica on the same mismatch sample and prints the held
-       code's offset from it. The cal bench prints cycles only when cal_done
-       rose without cal_fail.
-     - calibration_code row (0 to 5 codes) at every corner
+     - The cal bench reads the replica difference at every capture and
+       counts the decisions that disagree with it by more than 2 mV at the
+       comparator. It prints cal.cycles only without cal_fail and with no
+       such decision. The function bench finds the lowest passing code from
+       a static sweep of the replica on the same mismatch sample and prints
+       the held code's offset from it.
+     - calibration_decisions row (0) and calibration_code row (within 5
+       codes) at every corner
    * - C2
      - A part calibrated at -20 C with vref 3% high keeps its code while it
        warms to 85 C. The part of Ron that depends on base current grows
-       with kT/q, and isolation can fall under 20 dB.
+       with temperature, and with the threshold at 4.0 ohm isolation can
+       fall under 20 dB.
      - serious
-     - The drift bench calibrates at ss_cold with vref at 103 mV and
+     - I_F is vref / 3.4 ohm, so the threshold with vref, offset and
+       tracking at their limits stays under the 4.6 ohm that gives 20 dB at
+       ss_hot. The drift bench calibrates at -20 C with vref at 103 mV and
        measures isolation at 85 C with the code held.
-     - isolation_after_drift row at ss_cold
+     - isolation_after_drift row at tt

@@ -86,11 +86,11 @@ XDt    base_twin    vbp  vcg  sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 s
 XQf    vss  base_forced  emit_forced  vss  npn13G2  Nx=2                                                       $ N = 15 against three Nx 10
 XQt    vss  base_twin    emit_twin    vss  npn13G2  Nx=2
 
-* force current, I_F/N = 1.85 mA from the 50 uA sink
-* I_F is vref / 3.6 ohm, which leaves room under the 4.6 ohm of 20 dB isolation
+* force current, I_F/N = 1.96 mA from the 50 uA sink
+* I_F is vref / 3.4 ohm, which leaves room under the 4.6 ohm of 20 dB isolation
 * at ss_hot for vref, offset, tracking and drift.
 XMfd   isink_rep    isink_rep  vdd  vdd  sg13_lv_pmos  w=15u   l=1u     ng=3    as=4.5p   ad=4.5p   ps=31.8u  pd=31.8u  $ three fingers of 5 um
-XMfo   emit_forced  isink_rep  vdd  vdd  sg13_lv_pmos  w=560u  l=1u     ng=112  as=168p   ad=168p   ps=1188u  pd=1188u  $ 37.3 to 1, with the low sink and the 2% gain of its Vsd at tt
+XMfo   emit_forced  isink_rep  vdd  vdd  sg13_lv_pmos  w=590u  l=1u     ng=118  as=177p   ad=177p   ps=1252u  pd=1252u  $ 39.3 to 1, with the low sink and the 2% gain of its Vsd at tt
 XMfu   isink_rep    rep_en     vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1    as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u   $ shuts the mirror off when disabled
 
 * The emitter would run to vdd with no base current. The clamp holds it at

@@ -82,7 +82,7 @@ set vdd_value = $&vdd_now
 * first trial at code 32
 let cmp_diff_mv = (v(cmp_p) - v(cmp_m))*1000
 let i_force_ma = 15*@q.xdut.xqf.qnpn13g2[ie]*1000
-let mirror_error_pct = 100*(@q.xdut.xqf.qnpn13g2[ie]/i(vsrep)/(112/3) - 1)
+let mirror_error_pct = 100*(@q.xdut.xqf.qnpn13g2[ie]/i(vsrep)/(118/3) - 1)
 let sink_rep_ua = i(vsrep)*1e6
 let idd_cal_ma = -i(vrdd)*1000
 let idrive_cal_ma = -i(vrdrv)*1000

@@ -23,9 +23,14 @@ that depends on base current, which grows with temperature at a fixed code.
 3. Fix
 ------
 
-I_F is now vref / 3.6 ohm (27.8 mA at the shunt's scale, 1.85 mA in the
-forced replica). Isolation of 20 dB at ss_hot needs a Ron of about 4.6 ohm,
-and 3.6 ohm with all three errors at their limits is 4.28 ohm. At ss_hot no
-code then passes, and code 63 is held without cal_fail (3.85 ohm). The
-drift bench calibrates at -20 C with vref 3% high and measures isolation at
-85 C with the code held.
+I_F is now vref / 3.4 ohm (29.4 mA at the shunt's scale, 1.96 mA in the
+forced replica). Isolation of 20 dB at ss_hot needs a Ron of about 4.6 ohm
+in the sparam bench, and 3.4 ohm with all three errors at their limits is
+4.05 ohm, which leaves room for the drift of a part calibrated cold. A first
+step to 3.6 ohm was taken further to 3.4 ohm because the function bench reads
+the on shunt high in transient analysis (see the note on the saturated
+shunt's on-resistance in transient analysis). At tt the replica block bench
+now decides at code 20, where the shunt's RF Ron is 3.34 ohm and the replica
+reads 1.6% above it. At ss_hot no code passes, and code 63 is held without
+cal_fail. The drift bench calibrates at -20 C with vref 3% high and
+measures isolation at 85 C with the code held.
