@@ -18,6 +18,19 @@ STOP = 3e-9
 WINDOW = (1.5e-9, 3e-9)
 CODES = " ".join(str(code) for code in range(1, 64))
 
+# The first step is a tenth of the print step. At 18 fs it stalls the on
+# shunt's first step in some samples, so the print step is 1 ps and the
+# maximum step stays at 0.18 ps.
+BURST = """
+alterparam st_en_a={en_a}
+alterparam st_en_b={en_b}
+reset
+tran 1e-12 {stop:g} 0 {step:g}
+wrdata burst_{selected}.txt v(src) v(throw_a) v(throw_b)
+"""
+BURSTS = "".join(BURST.format(en_a=int(selected == "b"), en_b=int(selected == "a"), selected=selected,
+                              stop=STOP, step=STEP) for selected in ("a", "b"))
+
 RUNS = f"""
 Vsel     sel_s     0        0
 Vsrc     src       0        dc 0 sin(0 0.1 {TONE_HZ:g} 0 0)
@@ -46,19 +59,7 @@ alterparam st_rep_en=0
 alterparam st_cmp_en=0
 alterparam st_rcode=0
 alterparam st_done=1
-alterparam st_en_a=0
-alterparam st_en_b=1
-reset
-tran {STEP:g} {STOP:g} 0 {STEP:g}
-linearize v(src) v(throw_a) v(throw_b)
-wrdata burst_a.txt v(src) v(throw_a) v(throw_b)
-alterparam st_en_a=1
-alterparam st_en_b=0
-reset
-tran {STEP:g} {STOP:g} 0 {STEP:g}
-linearize v(src) v(throw_a) v(throw_b)
-wrdata burst_b.txt v(src) v(throw_a) v(throw_b)
-.endc
+{BURSTS}.endc
 """
 
 
@@ -74,9 +75,11 @@ def margins(text):
 def isolation(path, selected):
     """Isolation of the throw that selected leaves off, from a wrdata file of v(src), v(throw_a), v(throw_b)."""
     rows = np.array(ngspice.columns(path, 6))
-    time, source = rows[:, 0], rows[:, 1]
-    isolated = rows[:, 5] if selected == "a" else rows[:, 3]
-    through = rows[:, 3] if selected == "a" else rows[:, 5]
+    time, source = burst.resample(rows[:, 0], rows[:, 1], STEP)
+    _, throw_a = burst.resample(rows[:, 0], rows[:, 3], STEP)
+    _, throw_b = burst.resample(rows[:, 0], rows[:, 5], STEP)
+    isolated = throw_b if selected == "a" else throw_a
+    through = throw_a if selected == "a" else throw_b
     loss = -20 * np.log10(burst.tone_amplitude(time, through, TONE_HZ, *WINDOW) /
                           (burst.tone_amplitude(time, source, TONE_HZ, *WINDOW) / 2))
     return burst.isolation_db(time, source, isolated, TONE_HZ, *WINDOW), loss

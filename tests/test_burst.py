@@ -56,3 +56,29 @@ def test_silent_throw_fails():
     t, source = waveform(1.0)
     with pytest.raises(SimulationError):
         burst.isolation_db(t, source, np.zeros_like(t), F0, 1e-9, 3e-9)
+
+
+def test_resample_of_uneven_points():
+    t = np.array([0.0, 0.01e-12, 0.1e-12, 0.28e-12, 0.46e-12, 0.64e-12, 0.82e-12])
+    grid, x = burst.resample(t, 2 * t + 1e-3, STEP)
+    assert grid == pytest.approx([0.0, 0.18e-12, 0.36e-12, 0.54e-12, 0.72e-12])
+    assert x == pytest.approx(2 * grid + 1e-3)
+
+
+def test_resampled_tone_keeps_its_amplitude():
+    t = np.sort(np.concatenate([np.arange(0, 3e-9, STEP), [0.05e-12, 0.11e-12]]))
+    x = 0.21 * np.sin(2 * np.pi * F0 * t)
+    grid, even = burst.resample(t, x, STEP)
+    assert burst.tone_amplitude(grid, even, F0, 1e-9, 3e-9) == pytest.approx(0.21, rel=5e-3)
+
+
+def test_resample_fails_on_a_wide_step():
+    t = np.array([0.0, 0.18e-12, 0.5e-12])
+    with pytest.raises(SimulationError):
+        burst.resample(t, t, STEP)
+
+
+def test_resample_fails_on_falling_time():
+    t = np.array([0.0, 0.18e-12, 0.1e-12])
+    with pytest.raises(SimulationError):
+        burst.resample(t, t, STEP)
