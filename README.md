@@ -46,7 +46,39 @@ rtl/sar_cal.sv. The table below lists them.
 
 ## 2. Results
 
-RESULTS
+The figures below come from the last whole CI run (`.ci/run` on a clean
+clone, `signoff run signoff/dicke_switch.toml`). Every figure is from the
+schematic with estimated wire loads, because no block is drawn yet. Each
+bench calibrates in its own run at its own corner, so the held code is given
+for the cal bench.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Held code (cal bench) | | 21 | 63 | 63 | 13 |
+| Calibration cycles | at most 64 | 59 | 59 | 59 | 59 |
+| Insertion loss, worst over 125 to 155 GHz (dB) | at most 3.5 | 1.99 | 2.56 | 2.66 | 1.57 |
+| Isolation, worst (dB) | at least 20 | 22.79 | 21.97 | 21.52 | 23.05 |
+| Return loss, common port (dB) | at least 10 | 17.99 | 13.59 | 13.49 | 21.33 |
+| Return loss, selected throw (dB) | at least 10 | 18.64 | 16.10 | 15.07 | 21.60 |
+| Supply power after calibration (mW) | at most 12 at tt | 8.82 | 7.92 | 7.87 | 9.70 |
+| On-current error from 50 ns (%) | at most 2 | 0.13 | 0.14 | 0.12 | 0.14 |
+| Off-current residual from 50 ns (%) | at most 1 | 0.0007 | 0.0008 | 0.0005 | 0.0005 |
+| Function, 140 GHz burst isolation (dB) | at least 20 | 21.02 | 21.47 | 21.23 | 20.81 |
+| Replica Ron against shunt RF Ron (%) | within 10 | 1.6 | 0.6 | 1.4 | 6.7 |
+| Held code less lowest passing code | within 5 | 2 | 0 | 0 | 1 |
+| Search decisions against the replica | 0 | 0 | 0 | 0 | 0 |
+
+With the eight fixed-seed mismatch samples at tt, supply power is 8.73 to
+9.04 mW and every sample takes 59 cycles. The function bench gives 18.37 to
+22.96 dB over the same samples, and samples 3 and 5 (19.82 and 18.37 dB)
+miss the 20 dB row, which stays on signoff/pending. A part calibrated at
+-20 C with vref 3% high (code 9) keeps 21.61 dB of isolation at 85 C. The
+isolation stretch row (26 dB) is missed at every corner.
+
+The plot below shows both states at tt after calibration, made by `make`
+and `make plot` (scripts/sparam_plot.py) from the schematic.
+
+![S-parameters at tt](doc/sparam_tt.png)
 
 ## 3. Setting up
 
@@ -59,6 +91,7 @@ tests.
 ```
 make          # calibrate at tt, then S-parameters of both states: table and Touchstone under build/sparam
 make test     # logic image, measurement code tests (as .ci/run calls them)
+make plot     # after make: doc/sparam_tt.png from the Touchstone files
 ```
 
 `.ci/run` installs what is missing, builds from source, runs `make test`,
