@@ -114,7 +114,9 @@ schematic figures from the runs named in the last column.
        a static sweep of the replica on the same mismatch sample and prints
        the held code's offset from it.
      - calibration_decisions row (0) and calibration_code row (within 5
-       codes) at every corner
+       codes) at every corner. A copy of the cal deck at tt with the
+       comparator's enable tied to vss held code 63 without cal_fail, gave
+       7 decision errors and printed no cycles, so both rows fail.
    * - C2
      - A part calibrated at -20 C with vref 3% high keeps its code while it
        warms to 85 C. The part of Ron that depends on base current grows

@@ -101,6 +101,6 @@ yet, with its reason.
 
 ## 4. Documents
 
-The design review of the architecture, with the case and coverage of each
-finding, is doc/design_review.rst. Each design failure met so far has a note
-in doc/failures/ with its cause and fix.
+The design review of the architecture, with the failing case and the
+coverage of each finding, and a note on each design failure met so far with
+its cause and fix, are kept under doc/.
