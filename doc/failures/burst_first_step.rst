@@ -4,7 +4,7 @@ Burst transient stopped at its first step
 1. Failure
 ----------
 
-In the first whole CI run, the function bench failed at ss_cold and at
+In the first whole CI run (schematic), the function bench failed at ss_cold and at
 sample 7 of tt. Both burst transients of those runs stopped at their first
 time point with "Timestep too small" on the on shunt (q.xdut.xsh.xqb1 with
 throw_a selected, q.xdut.xsh.xqa1 with throw_b selected). Every other run of

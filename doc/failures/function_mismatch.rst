@@ -4,7 +4,7 @@ Function row under mismatch at tt
 1. Failure
 ----------
 
-In the whole CI run with the 3.4 ohm threshold, the function bench met its
+In the whole CI run with the 3.4 ohm threshold (schematic), the function bench met its
 row at every corner (20.81 to 21.47 dB) but missed it in two of the eight
 fixed-seed mismatch samples at tt. The table below gives each sample's held
 code, the lowest code that passes in the same sample's static replica

@@ -17,7 +17,7 @@ The shunt_pair was driven alone with 0.867 mA of ideal base current, and its
 impedance was taken from a sine through 50 ohm in transient analysis and from
 .sp and a DC difference of the same deck. DC and .sp agree on 3.33 ohm. The
 transient figure depends on the maximum step, as the table below shows for a
-40 GHz sine (gear, reltol 1e-4).
+40 GHz sine (shunt_pair schematic, gear, reltol 1e-4).
 
 .. list-table::
    :header-rows: 1
