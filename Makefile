@@ -3,31 +3,63 @@
 # ---------------------------------------------------------------------------
 
 SHELL   := /bin/bash
-PYTHON  ?= python3
 BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/dicke_switch.toml
 CORNER  ?= tt
 SIMDIR  := $(BUILD)/signoff/dicke_switch.sim.sparam/spec/sparam/$(CORNER)
 
-.PHONY: all sparam plot rtl logic test clean
+# KLayout's Python, with the klayout module, for the layout scripts
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN      := shunt_pair base_dac replica
+
+# The benches run python3 from PATH, so the project's environment goes first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv sparam plot rtl logic layout test clean
 
 # main job: calibrate, then S-parameters of both states
 all: sparam
 
-sparam: rtl
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout: $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(DRAWN),$(patsubst layout/%.py,%,$(wildcard layout/*.py))))
+
+$(BUILD)/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+# ---------------------------------------------------------------------------
+# Main job and datasheet plot
+# ---------------------------------------------------------------------------
+
+sparam: venv rtl layout
 	signoff sim $(CONFIG) sparam --corner $(CORNER)
 	@mkdir -p $(BUILD)/sparam
 	cp $(SIMDIR)/*.s3p $(BUILD)/sparam/
 	$(PYTHON) scripts/sparam_table.py $(BUILD)/sparam/dicke_switch_$(CORNER)_a.s3p $(BUILD)/sparam/dicke_switch_$(CORNER)_b.s3p
 
-# datasheet plot of the main job's Touchstone files
-plot:
+plot: venv
 	$(PYTHON) scripts/sparam_plot.py $(BUILD)/sparam/dicke_switch_$(CORNER)_a.s3p $(BUILD)/sparam/dicke_switch_$(CORNER)_b.s3p \
 	  "Schematic at $(CORNER) after calibration (make)" doc/sparam_$(CORNER).png
 
 include rtl/logic.mk
 
-test: rtl
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 clean:
