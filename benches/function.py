@@ -10,13 +10,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dicke import burst, calibration, decks, ngspice  # noqa: E402
+from dicke import burst, calibration, decks, ngspice, sparams  # noqa: E402
 
 TONE_HZ = 140e9
 STEP = 0.18e-12
-STOP = 3e-9
-WINDOW = (1.5e-9, 3e-9)
-CODES = " ".join(str(code) for code in range(1, 64))
+STOP = 1.2e-9
+WINDOW = (0.6e-9, 1.2e-9)
+SPAN = 6
+
+# The network settles within 0.3 ns of the burst's start (tens of ps for the
+# resonators), so 0.6 ns of settling and 84 periods of window are kept.
 
 # The first step is a tenth of the print step. At 18 fs it stalls the on
 # shunt's first step in some samples, so the print step is 1 ps and the
@@ -31,9 +34,9 @@ wrdata burst_{selected}.txt v(src) v(throw_a) v(throw_b)
 BURSTS = "".join(BURST.format(en_a=int(selected == "b"), en_b=int(selected == "a"), selected=selected,
                               stop=STOP, step=STEP) for selected in ("a", "b"))
 
-RUNS = f"""
+HEADER = """
 Vsel     sel_s     0        0
-Vsrc     src       0        dc 0 sin(0 0.1 {TONE_HZ:g} 0 0)
+Vsrc     src       0        dc 0 sin(0 0.1 {tone:g} 0 0)
 Rsrc     src       common   50
 Rta      throw_a   0        50
 Rtb      throw_b   0        50
@@ -46,21 +49,32 @@ let check = v(vdrive) - v(xdut.vbp)
 echo "static_check = $&check"
 
 * static replica sweep, main DACs off as during the search
-foreach code {CODES}
+foreach code {codes}
   alterparam st_rcode=$code
   reset
   op
   let margin = v(xdut.cmp_p) - v(xdut.cmp_m)
   echo "margin $code $&margin"
 end
+"""
 
+HELD = f"""
 * the held code on each side in turn
 alterparam st_rep_en=0
 alterparam st_cmp_en=0
 alterparam st_rcode=0
 alterparam st_done=1
-{BURSTS}.endc
-"""
+{BURSTS}"""
+
+
+def static_run(setting, code, check, codes, bursts, name):
+    """The replica margins at the given codes, then the bursts where asked, with the logic held static."""
+    params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
+    body = HEADER.format(tone=TONE_HZ, codes=" ".join(str(one) for one in codes)) + (HELD if bursts else "")
+    text = ngspice.run(decks.deck(setting, f"function at {setting.corner}", body + ".endc\n", logic="static",
+                                  params=params), setting.folder, name)
+    decks.same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
+    return margins(text)
 
 
 def margins(text):
@@ -73,28 +87,38 @@ def margins(text):
 
 
 def isolation(path, selected):
-    """Isolation of the throw that selected leaves off, from a wrdata file of v(src), v(throw_a), v(throw_b)."""
+    """Isolation of the throw that selected leaves off, and the through loss, from a wrdata file of v(src),
+    v(throw_a), v(throw_b)."""
     rows = np.array(ngspice.columns(path, 6))
     time, source = burst.resample(rows[:, 0], rows[:, 1], STEP)
-    _, throw_a = burst.resample(rows[:, 0], rows[:, 3], STEP)
-    _, throw_b = burst.resample(rows[:, 0], rows[:, 5], STEP)
-    isolated = throw_b if selected == "a" else throw_a
-    through = throw_a if selected == "a" else throw_b
-    loss = -20 * np.log10(burst.tone_amplitude(time, through, TONE_HZ, *WINDOW) /
-                          (burst.tone_amplitude(time, source, TONE_HZ, *WINDOW) / 2))
-    return burst.isolation_db(time, source, isolated, TONE_HZ, *WINDOW), loss
+    throw_a = np.interp(time, rows[:, 0], rows[:, 3])
+    throw_b = np.interp(time, rows[:, 0], rows[:, 5])
+    isolated, through = (throw_b, throw_a) if selected == "a" else (throw_a, throw_b)
+    return (burst.isolation_db(time, source, isolated, TONE_HZ, *WINDOW),
+            burst.isolation_db(time, source, through, TONE_HZ, *WINDOW))
+
+
+def standin_isolation(setting, code, check):
+    """Isolation at the tone from .sp of the same held code and sample, the worse of both states. It stands
+    in for the burst while ngspice's VBIC transient reads the saturated shunt high."""
+    networks = decks.sparameters(setting, code, check, name="standin")
+    return min(sparams.at_frequency(network, selected, TONE_HZ)["iso_db"] for selected, network in networks.items())
 
 
 def main():
     setting = decks.Setting()
     code, failed, check = decks.calibrate(setting)
 
-    params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
-    text = ngspice.run(decks.deck(setting, f"function at {setting.corner}", RUNS, logic="static", params=params),
-                       setting.folder, "static")
-    decks.same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
-
-    lowest = calibration.lowest_passing(margins(text))
+    # The sweep starts as a window around the held code and grows only where
+    # the window does not settle the lowest passing code.
+    window = range(max(1, code - SPAN), min(calibration.LAST_CODE, code + SPAN) + 1)
+    found = static_run(setting, code, check, window, True, "static")
+    for extra in range(calibration.LAST_CODE // SPAN + 1):
+        codes = calibration.sweep_extension(found, 2 * SPAN)
+        if not codes:
+            break
+        found.update(static_run(setting, code, check, codes, False, f"sweep_{extra}"))
+    lowest = calibration.lowest_passing(found)
     figures = [isolation(setting.folder / f"burst_{selected}.txt", selected) for selected in ("a", "b")]
 
     print(f"code = {code}")
@@ -103,6 +127,7 @@ def main():
     print(f"code_offset = {calibration.code_offset(code, lowest)}")
     print(f"through_loss_db = {max(loss for _, loss in figures):.4f}")
     print(f"isolation_db = {min(iso for iso, _ in figures):.4f}")
+    print(f"sp_isolation_db = {standin_isolation(setting, code, check):.4f}")
 
 
 if __name__ == "__main__":

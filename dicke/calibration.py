@@ -24,12 +24,29 @@ def code_from_levels(levels, vdd):
 
 
 def lowest_passing(margins):
-    """The lowest code whose static replica margin is positive, from a sweep {code: margin}, or None where no
-    code passes. The sweep must hold every code from 1 to the last."""
-    missing = [code for code in range(1, LAST_CODE + 1) if code not in margins]
-    if missing:
-        raise SimulationError(f"the replica sweep lacks codes {missing[:5]}")
-    return next((code for code in range(1, LAST_CODE + 1) if margins[code] > 0), None)
+    """The lowest code whose static replica margin is positive, from a sweep {code: margin} over consecutive
+    codes, or None where no code passes. The margin rises with code (the DAC's DNL is under one LSB), so a
+    sweep that starts above code 1 must start with a failing code, and one that ends below the last code
+    must end with a passing one."""
+    codes = sorted(margins)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)) or codes[0] < 1 or codes[-1] > LAST_CODE:
+        raise SimulationError(f"the replica sweep is no run of consecutive codes from 1 to {LAST_CODE}: {codes[:5]}")
+    if codes[0] > 1 and margins[codes[0]] > 0:
+        raise SimulationError(f"the replica sweep starts at code {codes[0]}, which passes already")
+    if codes[-1] < LAST_CODE and margins[codes[-1]] <= 0:
+        raise SimulationError(f"the replica sweep ends at code {codes[-1]}, which fails still")
+    return next((code for code in codes if margins[code] > 0), None)
+
+
+def sweep_extension(margins, span):
+    """The codes to sweep next where a window {code: margin} does not yet settle the lowest passing code:
+    below it while its first code passes, above it while its last code fails. Empty when it is settled."""
+    first, last = min(margins), max(margins)
+    if first > 1 and margins[first] > 0:
+        return list(range(max(1, first - span), first))
+    if last < LAST_CODE and margins[last] <= 0:
+        return list(range(last + 1, min(LAST_CODE, last + span) + 1))
+    return []
 
 
 def code_offset(held, lowest):

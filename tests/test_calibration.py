@@ -23,24 +23,45 @@ def test_half_level_fails():
 
 @pytest.mark.parametrize("threshold", [1, 2, 23, 32, 33, 62, 63])
 def test_sweep_finds_threshold(threshold):
-    margins = {code: (code - threshold + 0.5) * 1e-3 for code in range(64)}
+    margins = {code: (code - threshold + 0.5) * 1e-3 for code in range(1, 64)}
     assert calibration.lowest_passing(margins) == threshold
 
 
+def test_window_around_the_threshold():
+    margins = {code: (code - 23 + 0.5) * 1e-3 for code in range(17, 30)}
+    assert calibration.lowest_passing(margins) == 23
+
+
 def test_lowest_pass_wins_over_a_later_dip():
-    margins = {code: -1e-3 for code in range(64)}
+    margins = {code: -1e-3 for code in range(1, 64)}
     margins.update({code: 2e-3 for code in range(40, 64)})
     margins[45] = -1e-4
     assert calibration.lowest_passing(margins) == 40
 
 
 def test_no_code_passes():
-    assert calibration.lowest_passing({code: -1.0 for code in range(64)}) is None
+    assert calibration.lowest_passing({code: -1.0 for code in range(50, 64)}) is None
 
 
-def test_incomplete_sweep_fails():
+@pytest.mark.parametrize("margins", [
+    {code: 1.0 for code in range(20, 30)},                      # first code passes, lower ones unknown
+    {code: -1.0 for code in range(20, 30)},                     # last code fails, higher ones unknown
+    {code: 1.0 for code in (1, 2, 4)},                          # a gap
+    {},
+])
+def test_unsettled_sweep_fails(margins):
     with pytest.raises(SimulationError):
-        calibration.lowest_passing({code: 1.0 for code in range(40)})
+        calibration.lowest_passing(margins)
+
+
+def test_extension_goes_down_then_up():
+    passing = {code: 1.0 for code in range(20, 30)}
+    assert calibration.sweep_extension(passing, 6) == [14, 15, 16, 17, 18, 19]
+    failing = {code: -1.0 for code in range(20, 30)}
+    assert calibration.sweep_extension(failing, 6) == [30, 31, 32, 33, 34, 35]
+    assert calibration.sweep_extension({code: -1.0 for code in range(58, 64)}, 6) == []
+    assert calibration.sweep_extension({1: 1.0, 2: 1.0}, 6) == []
+    assert calibration.sweep_extension({22: -1.0, 23: 1.0}, 6) == []
 
 
 def test_offsets_in_both_directions():

@@ -46,12 +46,46 @@ burst, so it reads the on shunt about 1.4 ohm high at 0.55 mA of base
 current. The error falls as the base current rises (3.29 ohm transient at
 2.6 mA and 0.36 ps).
 
-3. Fix
+3. Recorded case
+----------------
+
+The deck tests/cases/vbic_saturated_transient.sp holds the defect at its
+smallest: one npn13G2 of Nx 10 with collector and emitter at ground, fed with
+0.183 mA of base current and no signal, so nothing in it moves. Its operating
+point gives v(b) = 905.5 mV, and a 100 ps transient from that point must hold
+it. The table below gives what `ngspice -b tests/cases/vbic_saturated_transient.sp`
+printed on this machine (ngspice 45, the kit's hbt_typ card, gear).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step (ps)
+     - v(b) after 100 ps (mV)
+   * - 1.44
+     - 899.8
+   * - 0.72
+     - 894.9
+   * - 0.36
+     - 884.1
+   * - 0.18
+     - 858.9
+
+At 0.045 ps the run stops at its first time point with 'timestep too small'.
+The loss of base current grows as the step shrinks, which fits a charge
+stamped with its conductance but without its right-hand-side current (ag0
+times Cbcx times Vbcx). .op, .ac, .sp and .noise do not integrate that charge
+and are not affected, nor is an off device, which carries no such charge.
+
+4. Fix
 ------
 
-No change to the kit or the simulator is made, and the function bench keeps
-its 0.18 ps step. The decision threshold was lowered from 3.6 to 3.4 ohm,
-which raises the typical code from 14 to 20 and the base current from 0.55
-to 0.78 mA. This gives the shunt more margin in both analyses, and the
-threshold note gives the budget. The function rows stay the transient
-figures as the specification defines them.
+No change is made to the kit's card or the simulator. The function bench
+keeps its 0.18 ps burst and prints its transient isolation as the
+specification defines it, so function_typical stays on signoff/pending with a
+reason that starts with 'tool:'. The same bench also prints sp_isolation_db,
+the isolation at 140 GHz from .sp of the very code and mismatch sample that
+its burst used, and the project rows function_sp_corners and
+function_sp_typical hold that to 20 dB at every corner and at the eight tt
+samples. That is the stand-in while the transient reads the on shunt high.
+The decision threshold of 3.4 ohm (see the note on the threshold) stays,
+because function_corners is met in the transient and must stay met.
