@@ -17,7 +17,7 @@ DRAWN      := shunt_pair base_dac replica
 # The benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv sparam plot rtl logic layout test clean
+.PHONY: all venv sparam plot rtl logic layout extracted test clean
 
 # main job: calibrate, then S-parameters of both states
 all: sparam
@@ -43,11 +43,27 @@ $(BUILD)/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 
+# shunt loop inductance from the drawn stack, since extraction gives capacitance only
+layout: $(BUILD)/layout/shunt_loop.spice
+
+$(BUILD)/layout/shunt_loop.spice: $(BUILD)/gds/shunt_pair.gds scripts/shunt_loop.py dicke/inductance.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/shunt_loop.py $< $@
+
+# Magic gives every finger its own device, which would make the whole-IP
+# benches several times slower, so the benches simulate a copy with parallel
+# fingers merged and every capacitor kept.
+extracted: $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
+
+$(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice signoff/%.toml scripts/merge_extracted.py dicke/netlist.py | venv
+	signoff extract signoff/$*.toml $* --to $(BUILD)/merged/magic --out $(BUILD)/signoff/extract_$*
+	$(PYTHON) scripts/merge_extracted.py $(BUILD)/merged/magic/$*.spice $@
+
 # ---------------------------------------------------------------------------
 # Main job and datasheet plot
 # ---------------------------------------------------------------------------
 
-sparam: venv rtl layout
+sparam: venv rtl layout extracted
 	signoff sim $(CONFIG) sparam --corner $(CORNER)
 	@mkdir -p $(BUILD)/sparam
 	cp $(SIMDIR)/*.s3p $(BUILD)/sparam/

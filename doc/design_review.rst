@@ -7,9 +7,11 @@ Design review of the architecture
 The architecture was read against the specification before any circuit was
 drawn, and each fault found was worked through a concrete case. The table
 below keeps each finding with its fix and the bench, test or recorded run that
-covers it. Findings R1 to R11 come from the first review of the plan, and
-C1 and C2 from a second reading of the plan as fixed. Figures quoted here are
-schematic figures from the runs named in the last column.
+covers it. Findings R1 to R11 come from the first review of the plan,
+C1 and C2 from a second reading of the plan as fixed, and D1 to D6 from the
+review of the first circuit, its netlists, benches and CI run. Figures quoted
+here are schematic figures from the runs named in the last column, unless
+they say extracted.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +130,64 @@ schematic figures from the runs named in the last column.
        ss_hot. The drift bench calibrates at -20 C with vref at 103 mV and
        measures isolation at 85 C with the code held.
      - isolation_after_drift row at tt
+   * - D1
+     - ngspice's VBIC transient loses base current in a saturated npn13G2,
+       growing as the step shrinks, so the 0.18 ps burst reads the on shunt
+       high and two tt mismatch samples missed the function row.
+     - serious (simulator)
+     - No change to the kit or the simulator. The minimal deck is kept as a
+       recorded case, function_typical stays pending with a 'tool:' reason,
+       and the function bench also prints the .sp isolation at 140 GHz of
+       the very code and sample that its burst used.
+     - tests/cases/vbic_saturated_transient.sp with the note on the
+       saturated shunt in transient analysis; rows function_sp_corners and
+       function_sp_typical
+   * - D2
+     - Isolation falls about 1 dB per pH of shunt loop inductance, and the
+       2 pH in the passive network was a placeholder that extraction never
+       checks.
+     - serious
+     - The shunt_pair layout draws the emitter stack and the collector
+       ground, and scripts/shunt_loop.py computes the loop inductance from
+       the drawn GDS by partial inductance with the ground plane's image. Its
+       figure replaces the 2 pH in every bench, and CI recomputes it. The
+       resonator is retuned against the extracted shunt.
+     - RF rows on the extracted shunt at every corner; known-answer tests
+       of dicke/inductance.py
+   * - D3
+     - With the 3.4 ohm threshold no code passes at the slow corners, so no
+       whole-IP run there shows the comparator's pass decision or the
+       search's pass path.
+     - serious
+     - The cal bench also runs at ss_cold and ss_hot with vref at 130 mV
+       (a 4.4 ohm threshold).
+     - rows calibration_decisions_raised_vref (0) and
+       calibration_code_raised_vref (below 63) at ss_cold and ss_hot
+   * - D4
+     - The kit gives every npn13G2 instance a 10% area sigma whatever its
+       Nx, so the single Nx 2 replica spread about 10% and the held code ran
+       from 8 to 63 over the tt samples.
+     - serious
+     - Each replica is six Nx 1 instances (N = 5), with I_F/N, the force
+       mirror, the clamp and the replica DACs rescaled. The sizing and its
+       mismatch run are in the note on the replica's spread.
+     - row replica_spread (three sigma over the tt samples), rows
+       function_sp_typical and supply_power over the same samples
+   * - D5
+     - CI took 161 minutes of CPU, most of it in the function bench's 3 ns
+       bursts, its 63-point static sweep and the calibration transients.
+     - serious (CI)
+     - The burst is 1.2 ns with a 0.6 ns window (the network settles within
+       0.3 ns), the static sweep is a window of the held code plus and minus
+       six codes that grows only where it does not settle the lowest passing
+       code, and the calibration transients run with abstol 1e-10, vntol
+       1e-5 and chgtol 1e-13, which halved their time with the same codes.
+     - the CPU time of the whole CI run, reported with each landing
+   * - D6
+     - The tracking bench fed the shunt from an ideal source, and the
+       replica DAC's low bits were no 1/N copy of the main DAC's.
+     - moderate
+     - The main DAC's unit is five fingers of 0.8 um, and the replica DAC's
+       unit is one such finger. The tracking bench drives the shunt from a
+       base_dac at the decision code, and the twin emitter has a DC path.
+     - row replica_tracking at every corner

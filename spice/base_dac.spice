@@ -1,15 +1,20 @@
 * ---------------------------------------------------------------------------
 * base_dac.spice   6-bit PMOS current-steering base drive
 * ---------------------------------------------------------------------------
-* Bit k is one dac_bit of 2^k units, weighted by width and fingers, so each
-* bit gets the mismatch draw of its own area.
+* Every unit is its own instance, so each unit gets its own mismatch draw.
+* The units of a bit share their source node (x) and cascode node (c), as
+* drawn, so all of a bit's fingers are in parallel. All four devices share the
+* array's well on vdrive. A unit is five fingers of
+* 0.8 um in every device, and one finger is the replica's unit. Junctions are
+* those of a drawn five-finger device (z1 0.34 um end stripe, z2 0.38 um
+* inner stripe): 0.88 pm2 and 7 um a side, 0.176 pm2 and 1.4 um a finger.
 
-.subckt dac_bit base vbp vcg steer_base steer_dump vdrive vss units=1
-XMsrc   x     vbp         vdrive  vdrive  sg13_hv_pmos  w={4u*units}  l=0.6u  ng={2*units}  as={1.2p*units}  ad={0.8p*units}  ps={6.4u*units}  pd={4.4u*units}  $ 2.4 um2 a unit for 1.2% sigma, Vov about 0.5 V
-XMcas   c     vcg         x       vdrive  sg13_hv_pmos  w={4u*units}  l=0.4u  ng={4*units}  as={1.2p*units}  ad={0.8p*units}  ps={8.4u*units}  pd={5.6u*units}  $ W/L 10 a unit keeps vbc off the floor with body effect, ss cold
-XMbase  base  steer_base  c       c       sg13_hv_pmos  w={4u*units}  l=0.4u  ng={2*units}  as={1.2p*units}  ad={0.8p*units}  ps={6.4u*units}  pd={4.4u*units}  $ wide so c stays 0.6 V under x, own well
-XMdump  vss   steer_dump  c       c       sg13_hv_pmos  w={4u*units}  l=0.4u  ng={2*units}  as={1.2p*units}  ad={0.8p*units}  ps={6.4u*units}  pd={4.4u*units}
-.ends dac_bit
+.subckt dac_unit base vbp vcg steer_base steer_dump x c vdrive vss
+XMsrc   x     vbp         vdrive  vdrive  sg13_hv_pmos  w=4u  l=0.62u  ng=5  as=0.88p  ad=0.88p  ps=7u  pd=7u  $ 2.5 um2 for 1% sigma, l trimmed from 0.6 um for 40 uA on the bias' 2 um fingers
+XMcas   c     vcg         x       vdrive  sg13_hv_pmos  w=4u  l=0.4u   ng=5  as=0.88p  ad=0.88p  ps=7u  pd=7u  $ W/L 10 keeps vbc off the floor with body effect, ss cold
+XMbase  base  steer_base  c       vdrive  sg13_hv_pmos  w=4u  l=0.4u   ng=5  as=0.88p  ad=0.88p  ps=7u  pd=7u  $ gate at vss gives 0.9 V over its body-raised threshold, so c stays 0.6 V under x
+XMdump  vss   steer_dump  c       vdrive  sg13_hv_pmos  w=4u  l=0.4u   ng=5  as=0.88p  ad=0.88p  ps=7u  pd=7u
+.ends dac_unit
 
 .subckt base_dac base d0 d1 d2 d3 d4 d5 en vbp vbc vdd vdrive vss
 
@@ -27,17 +32,74 @@ XMcgp   vcg   en_h   vbc     vss     sg13_hv_nmos  w=4u   l=0.45u  ng=2  as=1.2p
 XMcgu   vcg   en_h   vdrive  vdrive  sg13_hv_pmos  w=2u   l=0.4u   ng=1  as=0.8p  ad=0.8p  ps=4.8u   pd=4.8u
 XMpd    base  en_hb  vss     vss     sg13_hv_nmos  w=10u  l=0.45u  ng=4  as=2.0p  ad=2.0p  ps=14u    pd=14u   $ takes the stored base charge out within 20 ns
 
-* bits, 40 uA a unit
-XB0     base  vbp  vcg  sel0b  sel0  vdrive  vss  dac_bit  units=1
-XB1     base  vbp  vcg  sel1b  sel1  vdrive  vss  dac_bit  units=2
-XB2     base  vbp  vcg  sel2b  sel2  vdrive  vss  dac_bit  units=4
-XB3     base  vbp  vcg  sel3b  sel3  vdrive  vss  dac_bit  units=8
-XB4     base  vbp  vcg  sel4b  sel4  vdrive  vss  dac_bit  units=16
-XB5     base  vbp  vcg  sel5b  sel5  vdrive  vss  dac_bit  units=32
+* bits, 40 uA a unit, bit k is 2^k units
+XU0_0   base  vbp  vcg  sel0b  sel0  x0  c0  vdrive  vss  dac_unit
 
-* wire loads
-XCbase  base  vss  cparasitic  c=30f   $ base line across the array
-XCvbp   vbp   vss  cparasitic  c=40f
-XCvbc   vbc   vss  cparasitic  c=20f
-XCvcg   vcg   vss  cparasitic  c=40f
+XU1_0   base  vbp  vcg  sel1b  sel1  x1  c1  vdrive  vss  dac_unit
+XU1_1   base  vbp  vcg  sel1b  sel1  x1  c1  vdrive  vss  dac_unit
+
+XU2_0   base  vbp  vcg  sel2b  sel2  x2  c2  vdrive  vss  dac_unit
+XU2_1   base  vbp  vcg  sel2b  sel2  x2  c2  vdrive  vss  dac_unit
+XU2_2   base  vbp  vcg  sel2b  sel2  x2  c2  vdrive  vss  dac_unit
+XU2_3   base  vbp  vcg  sel2b  sel2  x2  c2  vdrive  vss  dac_unit
+
+XU3_0   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+XU3_1   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+XU3_2   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+XU3_3   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+XU3_4   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+XU3_5   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+XU3_6   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+XU3_7   base  vbp  vcg  sel3b  sel3  x3  c3  vdrive  vss  dac_unit
+
+XU4_0   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_1   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_2   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_3   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_4   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_5   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_6   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_7   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_8   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_9   base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_10  base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_11  base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_12  base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_13  base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_14  base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+XU4_15  base  vbp  vcg  sel4b  sel4  x4  c4  vdrive  vss  dac_unit
+
+XU5_0   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_1   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_2   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_3   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_4   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_5   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_6   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_7   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_8   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_9   base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_10  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_11  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_12  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_13  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_14  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_15  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_16  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_17  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_18  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_19  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_20  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_21  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_22  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_23  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_24  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_25  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_26  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_27  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_28  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_29  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_30  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+XU5_31  base  vbp  vcg  sel5b  sel5  x5  c5  vdrive  vss  dac_unit
+
 .ends base_dac

@@ -19,12 +19,12 @@ XLINa   junc    node_a  vss  qwave_line
 XLINb   junc    node_b  vss  qwave_line
 
 * resonators, emitter DC return
-XLRa    node_a  vss     rf_inductor  l=72p    q=15       $ off-shunt excess over the pi's 22 fF, centred at 145 GHz
-XLRb    node_b  vss     rf_inductor  l=72p    q=15
+XLRa    node_a  vss     rf_inductor  l=36p    q=15       $ drawn shunt's excess over the pi's 22 fF, centred at 145 GHz
+XLRb    node_b  vss     rf_inductor  l=36p    q=15
 
-* collector straps
-XLSa    coll_a  vss     rf_inductor  l=2p     q=20       $ strap estimate, extraction gives no inductance
-XLSb    coll_b  vss     rf_inductor  l=2p     q=20
+* shunt loops, drawn stack and collector ground
+XLSa    coll_a  vss     rf_inductor  l={l_loop} q=20     $ drawn loop, extraction gives no inductance
+XLSb    coll_b  vss     rf_inductor  l={l_loop} q=20
 
 * base feeds
 XLFa    base_a  line_a  rf_inductor  l=300p   q=15       $ 235 ohm at 125 GHz keeps the base off the RF path

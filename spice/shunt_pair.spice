@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * shunt_pair.spice   reverse-saturated npn13G2 shunts, one per throw
 * ---------------------------------------------------------------------------
-* Emitter on the RF node, collector to its own strap, base fed with current.
-* The strap inductance lies in the passive network, since extraction gives
-* capacitance only.
+* Emitter on the RF node, collector to its own ground piece, base fed with
+* current. The loop inductance lies in the passive network, since extraction
+* gives capacitance only.
 
 .subckt shunt_pair emit_a base_a coll_a emit_b base_b coll_b vss
 
@@ -16,10 +16,4 @@ XQa3  coll_a  base_a  emit_a  vss  npn13G2  Nx=10
 XQb1  coll_b  base_b  emit_b  vss  npn13G2  Nx=10
 XQb2  coll_b  base_b  emit_b  vss  npn13G2  Nx=10
 XQb3  coll_b  base_b  emit_b  vss  npn13G2  Nx=10
-
-* wire loads
-XCea  emit_a  vss  cparasitic  c=4f                  $ emitter bus over three devices
-XCeb  emit_b  vss  cparasitic  c=4f
-XCba  base_a  vss  cparasitic  c=3f                  $ base bus
-XCbb  base_b  vss  cparasitic  c=3f
 .ends shunt_pair

@@ -1,0 +1,57 @@
+CPU time of the CI run
+======================
+
+1. Failure
+----------
+
+The whole CI run took 161 minutes of CPU on 8 cores, against 90 minutes,
+which a machine with two cores must hold within CI's 120 minute limit. The
+function bench at tt alone (`signoff sim signoff/dicke_switch.toml function
+--corner tt --samples 0`, schematic) took 8 min 25 s. Split into its runs, the
+calibration took about 1.6 min, the static replica sweep of 63 operating
+points 2 min 51 s and the two 3 ns bursts 4 min 12 s.
+
+2. Cause
+--------
+
+The bursts ran three times longer than the network needs to settle. The
+table below gives the isolation and through loss at 140 GHz of that run's
+state a, evaluated over other windows of the same waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window (ns)
+     - Isolation (dB)
+     - Through loss (dB)
+   * - 0.3 to 0.9
+     - 21.040
+     - 1.844
+   * - 0.6 to 1.2
+     - 21.028
+     - 1.845
+   * - 1.5 to 3.0
+     - 21.025
+     - 1.844
+
+The static sweep visited all 63 codes, while the calibration_code row only
+needs the codes near the held one, because the replica margin rises with
+code. The calibration transient of the whole IP spent its time in Newton
+iterations at about 4 ms each (31138 iterations and 1524 rejected time points
+at tt, `rusage all` on a copy of the bench's deck). Its currents are
+microamperes and more and its decisions millivolts, far above the default
+abstol of 1 pA and vntol of 1 uV.
+
+3. Fix
+------
+
+The burst is 1.2 ns with the window from 0.6 to 1.2 ns (84 periods), which
+reads 0.003 dB from the 3 ns figure above. The static sweep covers the held
+code plus and minus six codes and grows down or up only where the window does
+not settle the lowest passing code (dicke/calibration.py). The calibration
+runs set abstol 1e-10, vntol 1e-5 and chgtol 1e-13. On the same deck at tt
+this cut the transient from 121 s to 67 s (15649 iterations, 271 rejected
+points) with the same code, and at ss_cold with vref at 130 mV from 4 min 49 s
+to 2 min 20 s, with code 5, no decision error and 7.9015 mW in both, and the
+verify difference 129.11 mV against 129.16 mV. A maximum step of 10 ns in
+place of 2 ns saved only 10%, and the KLU solver 13%, so neither was taken.
