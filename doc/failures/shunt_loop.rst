@@ -168,3 +168,41 @@ and with 0.6 mA (a low code) of base current.
 
 Isolation at ss_hot with 0.6 mA holds 0.68 dB over its row, which is the
 least margin of the network.
+
+4. Range crossing
+-----------------
+
+At the crossing of slow transistors with fast passives (ss MOS, HBT wcs,
+res and cap bcs, 1.08 V, -20 C), rf.sp at 36 pH gave 9.83 dB of return loss
+at the selected throw (`signoff sim crossings/crossings.toml shunt rf`,
+extracted shunt), under the 10 dB row. The off shunt's capacitance is high
+there while the MIM junction capacitors and DC blocks are low, and the 36 pH
+resonator sits at the edge of the band. A sweep of the resonator over the
+same crossings and the four corners of CI (`--at lres=...`) gave the figures
+below at 0.87 mA, as the worst over the corners of each set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L_res
+     - Worst RL throw, crossings (dB)
+     - Worst RL throw, CI corners (dB)
+     - Worst isolation, CI corners at 0.6 mA (dB)
+   * - 33 pH
+     - 11.31
+     - 14.03
+     - 20.38
+   * - 34 pH
+     - 10.76
+     - 13.46
+     - 20.50
+   * - 36 pH
+     - 9.83
+     - 12.19
+     - 20.68
+
+The resonator is now 34 pH in dicke_switch.spice and rf.sp, which meets
+every RF row at the crossings and keeps isolation at ss_hot with 0.6 mA
+0.5 dB over its row. That low code does not occur at ss_hot, where the
+calibration holds code 63. The tables of section 3 are the 36 pH figures
+as they were run.
