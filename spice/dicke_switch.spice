@@ -19,8 +19,8 @@ XLINa   junc    node_a  vss  qwave_line
 XLINb   junc    node_b  vss  qwave_line
 
 * resonators, emitter DC return
-XLRa    node_a  vss     rf_inductor  l=34p    q=15       $ drawn shunt's excess over the pi's 22 fF, centred at 145 GHz
-XLRb    node_b  vss     rf_inductor  l=34p    q=15
+XLRa    node_a  vss     rf_inductor  l=33p    q=15       $ drawn shunt's excess over the pi's 22 fF, centred at 145 GHz
+XLRb    node_b  vss     rf_inductor  l=33p    q=15
 
 * shunt loops, drawn stack and collector ground
 XLSa    coll_a  vss     rf_inductor  l={l_loop} q=20     $ drawn loop, extraction gives no inductance

@@ -7,7 +7,7 @@
 
 .include ../../spice/qwave_line.spice
 
-.param ion=0.87m lres=34p cblkw=14.1u
+.param ion=0.87m lres=33p cblkw=14.1u
 
 * ports and DC blocks
 Vp1   p1  0    dc 0 ac 1 portnum 1 z0 50

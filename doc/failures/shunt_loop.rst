@@ -201,8 +201,12 @@ below at 0.87 mA, as the worst over the corners of each set.
      - 12.19
      - 20.68
 
-The resonator is now 34 pH in dicke_switch.spice and rf.sp, which meets
-every RF row at the crossings and keeps isolation at ss_hot with 0.6 mA
-0.5 dB over its row. That low code does not occur at ss_hot, where the
-calibration holds code 63. The tables of section 3 are the 36 pH figures
-as they were run.
+The resonator was first set to 34 pH, which meets every RF row at the
+crossings. The calibration and S-parameters with mismatch at the slow
+corners (see that record) then missed the selected throw's return loss in
+one ss_hot sample at 34 pH (9.94 dB), so the resonator is now 33 pH in
+dicke_switch.spice and rf.sp. That meets every RF row at the crossings and in
+all sixteen slow samples, and keeps isolation at ss_hot with 0.6 mA 0.4 dB
+over its row. That low code does not occur at ss_hot, where the calibration
+holds code 63. The tables of section 3 are the 36 pH figures as they were
+run.

@@ -4,10 +4,12 @@ This IP is a single-pole double-throw switch for 125 to 155 GHz on IHP
 SG13G2, placed ahead of the first LNA of a radiometer receiver. Each throw
 has a quarter-wave shunt of three npn13G2 (Nx 10) in reverse saturation,
 driven from a 6-bit PMOS current-steering DAC on the drive rail. At start-up
-a successive-approximation search finds the lowest DAC code at which a 1/15
-replica of the shunt shows an on-resistance under vref / I_F (3.4 ohm), and
-holds it for both sides. Calibration then powers down, and sel chooses the
-throw with no clock.
+a successive-approximation search finds the lowest DAC code at which a 1/5
+replica of the shunt, six npn13G2 of Nx 1, shows an on-resistance under
+vref / I_F (3.4 ohm), and holds it for both sides. Calibration then powers
+down, and sel chooses the throw with no clock. The core (shunt pair, base
+DAC and replica) is drawn from the kit's PCells, and every bench simulates
+it extracted.
 
 ## 1. Block diagram
 
@@ -33,16 +35,21 @@ rtl/sar_cal.sv. The table below lists them.
 
 | Block | File | Contents |
 |---|---|---|
-| shunt_pair | spice/shunt_pair.spice | three npn13G2 of Nx 10 per side, emitter on the RF node |
-| base_dac | spice/base_dac.spice | 6-bit cascoded PMOS DAC, 40 uA LSB, steering to base or dump, base pull-down |
+| shunt_pair | spice/shunt_pair.spice, layout/shunt_pair.py | three npn13G2 of Nx 10 per side, emitter stack up to TopMetal2, collector ground along each rail |
+| base_dac | spice/base_dac.spice, layout/base_dac.py | 6-bit cascoded PMOS DAC, 40 uA units of five 0.8 um fingers in a common-centroid row, steering to base or dump, base pull-down, its level shifters |
 | level_shifter | spice/level_shifter.spice | core to drive rail, settles off while vdd is down |
-| replica | spice/replica.spice | forced and twin npn13G2 of Nx 2, their 1/15 DACs, I_F / 15 and the comparator input network |
+| replica | spice/replica.spice, layout/replica.py | forced and twin replicas of six npn13G2 of Nx 1, their 1/5 DACs, I_F / 5 and the comparator input network |
 | comparator | spice/comparator.spice | PMOS pair, NMOS mirror, common-source stage, parked low by its enable |
 | bias | spice/bias.spice | vbp and vbc branches of 100 uA with cap_cmim, comparator and replica sinks |
 | qwave_line | spice/qwave_line.spice | lumped pi of Q 20, 54.9 pH |
 | rf_inductor | spice/rf_inductor.spice | L with series R for a given Q at 140 GHz |
-| dicke_switch | spice/dicke_switch.spice | top level, logic in and out through kit buffer cells |
+| dicke_switch | spice/dicke_switch.spice | top level, 33 pH resonators, the drawn shunt loop, logic in and out through kit buffer cells |
 | sar_cal | rtl/sar_cal.sv | reset and comparator synchronisers, 59-cycle search |
+
+The shunt's loop inductance (emitter stack and collector ground, 2.06 pH a
+side) is computed from the built GDS by scripts/shunt_loop.py, because
+extraction gives capacitance only. The benches simulate Magic's extraction
+of each drawn block with parallel fingers merged (scripts/merge_extracted.py).
 
 ## 2. Results
 
@@ -82,22 +89,28 @@ and `make plot` (scripts/sparam_plot.py) from the schematic.
 
 ## 3. Setting up
 
-The project needs ngspice with d_cosim, Icarus Verilog, Python 3 with the
-packages of requirements.txt, the IHP SG13G2 PDK under `$PDK_ROOT`, and the
-sign-off command `signoff`. A run of `signoff run` is signed off only when its
+The project needs ngspice with d_cosim, Icarus Verilog, KLayout with its
+Python (`$PYTHON_EXE`), Magic and Netgen, Python 3, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`. `make` and `make test` make
+the Python environment themselves (build/venv, from requirements.txt). A run of `signoff run` is signed off only when its
 last line is `SIGNOFF PASS`. The two commands below run the main job and the
 tests.
 
 ```
-make          # calibrate at tt, then S-parameters of both states: table and Touchstone under build/sparam
-make test     # logic image, measurement code tests (as .ci/run calls them)
+make          # layouts, extraction, calibrate at tt, S-parameters of both states under build/sparam
+make test     # Python environment, logic image, measurement code tests (as .ci/run calls them)
 make plot     # after make: doc/sparam_tt.png from the Touchstone files
 ```
 
-`.ci/run` installs what is missing, builds from source, runs `make test`,
-runs `signoff run` on each configuration in signoff/, and prints
-signoff/pending, which lists every row and part that is not met or not built
-yet, with its reason.
+`.ci/run` installs what is missing, builds the logic, the layouts and their
+extractions from source, runs `make test`, runs `signoff run` on each
+configuration in signoff/ (the whole IP in dicke_switch.toml, and each drawn
+block with DRC, LVS and its own row in shunt_pair.toml, base_dac.toml and
+replica.toml), and prints signoff/pending, which lists every row and part
+that is not met or not built yet, with its reason. Runs too long for CI are
+kept outside signoff/: crossings/crossings.toml (block benches at the range
+crossings, doc/crossings.rst) and records/slow_mismatch.toml (calibration and
+S-parameters with mismatch at the slow corners).
 
 ## 4. Documents
 
