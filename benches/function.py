@@ -14,12 +14,12 @@ from dicke import burst, calibration, decks, ngspice, sparams  # noqa: E402
 
 TONE_HZ = 140e9
 STEP = 0.18e-12
-STOP = 1.2e-9
-WINDOW = (0.6e-9, 1.2e-9)
+STOP = 1.0e-9
+WINDOW = (0.5e-9, 1.0e-9)
 SPAN = 6
 
 # The network settles within 0.3 ns of the burst's start (tens of ps for the
-# resonators), so 0.6 ns of settling and 84 periods of window are kept.
+# resonators), so 0.5 ns of settling and 70 periods of window are kept.
 
 # The first step is a tenth of the print step. At 18 fs it stalls the on
 # shunt's first step in some samples, so the print step is 1 ps and the

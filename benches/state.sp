@@ -5,11 +5,6 @@
 .include ../spice/qwave_line.spice
 .include ../spice/sar_cal.spice
 
-* Tolerances for the calibration transient. Its currents are microamperes and
-* more and its decisions millivolts, so these limits cost nothing in accuracy
-* and save a third of its Newton iterations.
-.option abstol=1e-10 vntol=1e-5 chgtol=1e-13
-
 Vsel     sel_s     0        pwl(0 0 6.8u 0 6.801u {vdd} 7.4u {vdd} 7.401u 0)
 Rcom     common    0        50
 Rta      throw_a   0        50

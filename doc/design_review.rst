@@ -136,9 +136,10 @@ they say extracted.
        high and two tt mismatch samples missed the function row.
      - serious (simulator)
      - No change to the kit or the simulator. The minimal deck is kept as a
-       recorded case, function_typical stays pending with a 'tool:' reason,
-       and the function bench also prints the .sp isolation at 140 GHz of
-       the very code and sample that its burst used.
+       recorded case, and the function bench also prints the .sp isolation
+       at 140 GHz of the very code and sample that its burst used. With the
+       replica of D4, function_typical is met in the transient too (20.59 dB
+       at worst over the tt samples).
      - tests/cases/vbic_saturated_transient.sp with the note on the
        saturated shunt in transient analysis; rows function_sp_corners and
        function_sp_typical

@@ -27,6 +27,9 @@ state a, evaluated over other windows of the same waveforms.
    * - 0.3 to 0.9
      - 21.040
      - 1.844
+   * - 0.5 to 1.0
+     - 21.027
+     - 1.842
    * - 0.6 to 1.2
      - 21.028
      - 1.845
@@ -45,13 +48,27 @@ abstol of 1 pA and vntol of 1 uV.
 3. Fix
 ------
 
-The burst is 1.2 ns with the window from 0.6 to 1.2 ns (84 periods), which
-reads 0.003 dB from the 3 ns figure above. The static sweep covers the held
+The burst is 1.0 ns with the window from 0.5 to 1.0 ns (70 periods), which
+reads 0.002 dB from the 3 ns figure above. The static sweep covers the held
 code plus and minus six codes and grows down or up only where the window does
 not settle the lowest passing code (dicke/calibration.py). The calibration
-runs set abstol 1e-10, vntol 1e-5 and chgtol 1e-13. On the same deck at tt
+runs of the cal bench and of the command benches set abstol 1e-10, vntol
+1e-5 and chgtol 1e-13. On the same deck at tt
 this cut the transient from 121 s to 67 s (15649 iterations, 271 rejected
 points) with the same code, and at ss_cold with vref at 130 mV from 4 min 49 s
 to 2 min 20 s, with code 5, no decision error and 7.9015 mW in both, and the
 verify difference 129.11 mV against 129.16 mV. A maximum step of 10 ns in
 place of 2 ns saved only 10%, and the KLU solver 13%, so neither was taken.
+
+4. State bench
+--------------
+
+The first whole CI run with these tolerances took 88.8 minutes of CPU, but
+its state bench stopped at ss_hot with 'timestep too small' in the drawn
+shunt at the state change (6.801 us), with chgtol at 1e-13. A copy of that
+deck with the default tolerances ran through in 1 min 56 s (on error
+0.23%), and one with abstol and vntol alone in 1 min 51 s (on error 0.36%).
+The state bench therefore keeps the default tolerances, because they save it
+almost nothing and its settling figures are the ones that it measures. The
+burst was cut from 1.2 to 1.0 ns at the same time, to hold the total under
+90 minutes.

@@ -66,7 +66,9 @@ replica's spread has not been simulated yet.
 3. Status
 ---------
 
-This is the first recorded attempt. The row stays on signoff/pending as
-unmet with its figures. The next step is a mismatch run of the replica block
-bench that separates the HBT pair, the force mirror, the divider resistors
-and the replica DACs.
+This was the first recorded attempt. The mismatch run of the replica then
+showed that the kit gives every npn13G2 instance a 10% area sigma whatever
+its Nx, so the single Nx 2 replica carried the full 10%. The replica is now
+six Nx 1 devices a side (see the note on the replica's spread), and in the
+whole CI run of that change the eight tt samples gave 20.59 to 22.80 dB, so
+the row is met.

@@ -81,11 +81,18 @@ and are not affected, nor is an off device, which carries no such charge.
 
 No change is made to the kit's card or the simulator. The function bench
 keeps its 0.18 ps burst and prints its transient isolation as the
-specification defines it, so function_typical stays on signoff/pending with a
-reason that starts with 'tool:'. The same bench also prints sp_isolation_db,
+specification defines it. The same bench also prints sp_isolation_db,
 the isolation at 140 GHz from .sp of the very code and mismatch sample that
 its burst used, and the project rows function_sp_corners and
 function_sp_typical hold that to 20 dB at every corner and at the eight tt
 samples. That is the stand-in while the transient reads the on shunt high.
 The decision threshold of 3.4 ohm (see the note on the threshold) stays,
 because function_corners is met in the transient and must stay met.
+
+With the replica built from six Nx 1 devices (see the note on the replica's
+spread), the held codes at tt lie closer together, and the whole CI run of
+this change gave 20.59 to 22.80 dB of burst isolation over the eight tt
+samples and 20.87 to 21.61 dB over the four corners, so function_typical and
+function_corners are met in the transient itself. The stand-in rows stay,
+because the transient still reads the on shunt high by the amount of the
+table above.
