@@ -101,7 +101,7 @@ def isolation(path, selected):
 def standin_isolation(setting, code, check):
     """Isolation at the tone from .sp of the same held code and sample, the worse of both states. It stands
     in for the burst while ngspice's VBIC transient reads the saturated shunt high."""
-    networks = decks.sparameters(setting, code, check, name="standin")
+    networks = decks.sparameters(setting, code, check, name="standin", sweep=f"lin 1 {TONE_HZ:g} {TONE_HZ:g} 0")
     return min(sparams.at_frequency(network, selected, TONE_HZ)["iso_db"] for selected, network in networks.items())
 
 

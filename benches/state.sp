@@ -5,6 +5,12 @@
 .include ../spice/qwave_line.spice
 .include ../spice/sar_cal.spice
 
+* At the default abstol and vntol the steps collapse at every clock edge, and
+* ngspice's VBIC defect in a saturated npn13G2 (tests/cases) then shows as
+* base-current spikes whose size follows the step. These limits keep the
+* steps, while the currents measured are hundreds of microamperes.
+.option abstol=1e-10 vntol=1e-5
+
 Vsel     sel_s     0        pwl(0 0 6.8u 0 6.801u {vdd} 7.4u {vdd} 7.401u 0)
 Rcom     common    0        50
 Rta      throw_a   0        50

@@ -118,12 +118,12 @@ set num_threads=1
 op
 let check = v(vdrive) - v(xdut.vbp)
 echo "static_check = $&check"
-sp lin 31 125e9 155e9 0
+sp {{sweep}}
 wrdata state_a.txt {VECTORS}
 alterparam st_en_a=1
 alterparam st_en_b=0
 reset
-sp lin 31 125e9 155e9 0
+sp {{sweep}}
 wrdata state_b.txt {VECTORS}
 .endc
 """
@@ -135,9 +135,13 @@ def same_sample(static, check):
         raise ngspice.SimulationError(f"vbp gate drive is {static:.6f} V in the static run and {check:.6f} V in the calibration")
 
 
-def sparameters(setting, code, check, temp=None, name="sweep"):
+BAND_SWEEP = "lin 31 125e9 155e9 0"
+
+
+def sparameters(setting, code, check, temp=None, name="sweep", sweep=BAND_SWEEP):
     """S-parameters of both states with the code held by static logic: {selected throw: Network}."""
-    body = SWEEP_BODY if temp is None else f".temp {temp:g}\n" + SWEEP_BODY
+    body = SWEEP_BODY.replace("{sweep}", sweep)
+    body = body if temp is None else f".temp {temp:g}\n" + body
     text = ngspice.run(deck(setting, f"S-parameters at {setting.corner}", body, logic="static",
                             params=static_params(code, "a")), setting.folder, name)
     if temp is None:

@@ -65,10 +65,33 @@ place of 2 ns saved only 10%, and the KLU solver 13%, so neither was taken.
 
 The first whole CI run with these tolerances took 88.8 minutes of CPU, but
 its state bench stopped at ss_hot with 'timestep too small' in the drawn
-shunt at the state change (6.801 us), with chgtol at 1e-13. A copy of that
-deck with the default tolerances ran through in 1 min 56 s (on error
-0.23%), and one with abstol and vntol alone in 1 min 51 s (on error 0.36%).
-The state bench therefore keeps the default tolerances, because they save it
-almost nothing and its settling figures are the ones that it measures. The
-burst was cut from 1.2 to 1.0 ns at the same time, to hold the total under
-90 minutes.
+shunt at the state change (6.801 us), with chgtol at 1e-13. The second run,
+with the state bench on the default tolerances, took 89.6 minutes and read
+an on error of 2.41% at ff_hot, from a spike of the newly on base current at
+one clock edge (7.501 us) long after the state change. Copies of that ff_hot
+deck gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerances, maximum step
+     - On error (%)
+     - Largest deviation at
+   * - default, 2 ns
+     - 2.41
+     - 7.501 us, a clock edge
+   * - default, 1 ns
+     - 1.16
+     - 7.901 us, a clock edge
+   * - abstol 1e-10, vntol 1e-5, 2 ns
+     - 0.17
+     - 7.851 us
+
+The spike moves and changes size with the step alone, as the base-current
+loss of the recorded VBIC case does (see the note on the saturated shunt in
+transient analysis): at every clock edge the steps collapse, and the on
+shunt, saturated, loses base current in proportion to the inverse step. The
+state bench therefore runs with abstol 1e-10 and vntol 1e-5 and without the
+chgtol of the calibration runs. At ss_hot this copy ran in 1 min 51 s with
+an on error of 0.36%. The function bench's stand-in .sp was cut to the one
+frequency that it reads at the same time.
