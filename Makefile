@@ -71,7 +71,7 @@ sparam: venv rtl layout extracted
 
 plot: venv
 	$(PYTHON) scripts/sparam_plot.py $(BUILD)/sparam/dicke_switch_$(CORNER)_a.s3p $(BUILD)/sparam/dicke_switch_$(CORNER)_b.s3p \
-	  "Schematic at $(CORNER) after calibration (make)" doc/sparam_$(CORNER).png
+	  "Extracted core at $(CORNER) after calibration (make)" doc/sparam_$(CORNER).png
 
 include rtl/logic.mk
 

@@ -183,7 +183,7 @@ they say extracted.
        six codes that grows only where it does not settle the lowest passing
        code, and the calibration transients run with abstol 1e-10, vntol
        1e-5 and chgtol 1e-13, which halved their time with the same codes.
-       The state bench keeps the default tolerances (see the note on CI
+       The state bench sets abstol and vntol only (see the note on CI
        time).
      - the CPU time of the whole CI run, reported with each landing
    * - D6

@@ -54,36 +54,59 @@ of each drawn block with parallel fingers merged (scripts/merge_extracted.py).
 ## 2. Results
 
 The figures below come from the last whole CI run (`.ci/run` on a clean
-clone, `signoff run signoff/dicke_switch.toml`). Every figure is from the
-schematic with estimated wire loads, because no block is drawn yet. Each
-bench calibrates in its own run at its own corner, so the held code is given
-for the cal bench.
+clone of commit 2ab23c4, `signoff run signoff/dicke_switch.toml`). The shunt
+pair, the base DACs and the replica are simulated from their extracted
+layouts (Magic's extraction with parallel fingers merged), with the loop
+inductance computed from the drawn shunt. The comparator, bias, level
+shifters outside the drawn blocks, kit buffers and the passive network are
+schematic. signoff labels every row "on the schematic" because some cells
+of each bench are schematic. Each bench calibrates in its own run at its own
+corner, so the held code is given for the cal bench.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Held code (cal bench) | | 21 | 63 | 63 | 13 |
 | Calibration cycles | at most 64 | 59 | 59 | 59 | 59 |
-| Insertion loss, worst over 125 to 155 GHz (dB) | at most 3.5 | 1.99 | 2.56 | 2.66 | 1.57 |
-| Isolation, worst (dB) | at least 20 | 22.79 | 21.97 | 21.52 | 23.05 |
-| Return loss, common port (dB) | at least 10 | 17.99 | 13.59 | 13.49 | 21.33 |
-| Return loss, selected throw (dB) | at least 10 | 18.64 | 16.10 | 15.07 | 21.60 |
-| Supply power after calibration (mW) | at most 12 at tt | 8.82 | 7.92 | 7.87 | 9.70 |
-| On-current error from 50 ns (%) | at most 2 | 0.13 | 0.14 | 0.12 | 0.14 |
-| Off-current residual from 50 ns (%) | at most 1 | 0.0007 | 0.0008 | 0.0005 | 0.0005 |
-| Function, 140 GHz burst isolation (dB) | at least 20 | 21.02 | 21.47 | 21.23 | 20.81 |
-| Replica Ron against shunt RF Ron (%) | within 10 | 1.6 | 0.6 | 1.4 | 6.7 |
+| Insertion loss, worst over 125 to 155 GHz (dB) | at most 3.5 | 2.30 | 2.89 | 3.00 | 1.94 |
+| Isolation, worst (dB) | at least 20 | 22.18 | 21.89 | 21.53 | 22.44 |
+| Return loss, common port (dB) | at least 10 | 16.48 | 12.70 | 12.54 | 18.31 |
+| Return loss, selected throw (dB) | at least 10 | 15.39 | 13.96 | 13.13 | 16.16 |
+| Supply power after calibration (mW) | at most 12 at tt | 8.91 | 8.03 | 7.79 | 9.75 |
+| On-current error from 50 ns (%) | at most 2 | 0.17 | 0.20 | 0.36 | 0.17 |
+| Off-current residual from 50 ns (%) | at most 1 | 0.0004 | 0.0004 | 0.0003 | 0.0002 |
+| Function, 140 GHz burst isolation (dB) | at least 20 | 21.11 | 21.60 | 21.36 | 20.87 |
+| Function stand-in, .sp isolation at 140 GHz (dB) | at least 20 | 23.12 | 22.52 | 22.11 | 23.60 |
+| Replica Ron against shunt RF Ron (%) | within 10 | 2.5 | 1.6 | 2.6 | 7.7 |
 | Held code less lowest passing code | within 5 | 2 | 0 | 0 | 1 |
 | Search decisions against the replica | 0 | 0 | 0 | 0 | 0 |
+| Held code with vref at 130 mV | at most 62 | | 6 | 21 | |
+| Decision errors with vref at 130 mV | 0 | | 0 | 0 | |
 
-With the eight fixed-seed mismatch samples at tt, supply power is 8.73 to
-9.04 mW and every sample takes 59 cycles. The function bench gives 18.37 to
-22.96 dB over the same samples, and samples 3 and 5 (19.82 and 18.37 dB)
-miss the 20 dB row, which stays on signoff/pending. A part calibrated at
--20 C with vref 3% high (code 9) keeps 21.61 dB of isolation at 85 C. The
-isolation stretch row (26 dB) is missed at every corner.
+The rows with eight fixed-seed mismatch samples at tt gave the figures in
+the next table, from the same run.
 
-The plot below shows both states at tt after calibration, made by `make`
-and `make plot` (scripts/sparam_plot.py) from the schematic.
+| Figure | Limit | Samples |
+|---|---|---|
+| Supply power after calibration (mW) | at most 12 | 8.80 to 9.25 |
+| Function, burst isolation (dB) | at least 20 | 20.58 to 22.79 |
+| Function stand-in, .sp isolation (dB) | at least 20 | 22.73 to 23.68 |
+| Comparator offset, three sigma (mV) | at most 2 | 1.67 |
+| DAC DNL (LSB) | at most 0.5 | 0.05 to 0.37 |
+| Replica Ron at code 32, mean and three sigma (ohm) | 2.73 to 3.70 | 2.92 to 3.42 |
+
+The held codes of the eight samples are 63, 24, 20, 22, 29, 17, 24 and 19.
+A part calibrated at -20 C with vref 3% high (code 9) keeps 21.03 dB of
+isolation at 85 C. The isolation stretch row (26 dB) is missed at every
+corner. Each drawn block passes DRC and LVS in its own configuration, with
+its row met at every corner: the shunt's Ron at full-scale base current,
+the DAC's full scale and the replica's forced current. The run took 88.1
+minutes of CPU (16.1 minutes on 8 cores), and the rows of the Verilog-A
+model and the OpenROAD flow stay on signoff/pending. The record with
+mismatch at the slow corners is in doc/slow_mismatch.rst, and the block
+benches at the range crossings are in doc/crossings.rst.
+
+The plot below shows both states at tt after calibration, from the
+Touchstone files of the same run's sparam bench (scripts/sparam_plot.py).
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -114,6 +137,15 @@ S-parameters with mismatch at the slow corners).
 
 ## 4. Documents
 
-The design review of the architecture, with the failing case and the
-coverage of each finding, and a note on each design failure met so far with
-its cause and fix, are kept under doc/.
+The documents below are kept under doc/.
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | the findings of the reviews, each with its failing case, fix and covering test or run |
+| doc/crossings.rst | every block's shortest bench at the four range crossings outside the corners of CI |
+| doc/slow_mismatch.rst | calibration and S-parameters with eight mismatch samples at ss_cold and ss_hot |
+| doc/failures/ | a note on each design failure met so far, with its cause and fix |
+
+The recorded case tests/cases/vbic_saturated_transient.sp holds ngspice's
+VBIC transient defect in a saturated npn13G2 at its smallest
+(`ngspice -b tests/cases/vbic_saturated_transient.sp`).
