@@ -58,7 +58,7 @@ def deck(setting, title, body, logic="cosim", params=""):
 CALIBRATION_BODY = """
 * Tolerances for the calibration transient. Its currents are microamperes and
 * more and its decisions millivolts, so these limits cost nothing in accuracy
-* and save a third of its Newton iterations.
+* and save about half of its Newton iterations.
 .option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 
 Vsel     sel_s     0        0
