@@ -52,10 +52,12 @@ $(BUILD)/layout/shunt_loop.spice: $(BUILD)/gds/shunt_pair.gds scripts/shunt_loop
 
 # Magic gives every finger its own device, which would make the whole-IP
 # benches several times slower, so the benches simulate a copy with parallel
-# fingers merged and every capacitor kept.
+# fingers merged and every capacitor kept. The level shifters are drawn
+# inside base_dac and replica, so their schematic is a reference of LVS too.
 extracted: $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
 
-$(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice signoff/%.toml scripts/merge_extracted.py dicke/netlist.py | venv
+$(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice spice/level_shifter.spice signoff/%.toml \
+                         scripts/merge_extracted.py dicke/netlist.py | venv
 	signoff extract signoff/$*.toml $* --to $(BUILD)/merged/magic --out $(BUILD)/signoff/extract_$*
 	$(PYTHON) scripts/merge_extracted.py $(BUILD)/merged/magic/$*.spice $@
 
