@@ -16,7 +16,6 @@ TONE_HZ = 140e9
 STEP = 0.18e-12
 STOP = 1.0e-9
 WINDOW = (0.5e-9, 1.0e-9)
-SPAN = 6
 
 # The network settles within 0.3 ns of the burst's start (tens of ps for the
 # resonators), so 0.5 ns of settling and 70 periods of window are kept.
@@ -48,13 +47,42 @@ op
 let check = v(vdrive) - v(xdut.vbp)
 echo "static_check = $&check"
 
-* static replica sweep, main DACs off as during the search
-foreach code {codes}
+* static replica sweep, main DACs off as during the search: a walk from the
+* held code, down while the code passes and up while it fails. The margin
+* rises with code, so the walk ends on both sides of the lowest passing code.
+* The walk keeps its state in variables, since each op makes a new plot.
+set code = {held}
+set dir = 0
+set go = 1
+while $go > 0
   alterparam st_rcode=$code
   reset
   op
   let margin = v(xdut.cmp_p) - v(xdut.cmp_m)
   echo "margin $code $&margin"
+  if $dir eq 0
+    set dir = 1
+    if margin > 0
+      set dir = -1
+    end
+  end
+  if $dir < 0
+    if margin <= 0
+      set go = 0
+    end
+    if $code <= 1
+      set go = 0
+    end
+  else
+    if margin > 0
+      set go = 0
+    end
+    if $code >= {last}
+      set go = 0
+    end
+  end
+  let next = $code + $dir
+  set code = "$&next"
 end
 """
 
@@ -67,12 +95,12 @@ alterparam st_done=1
 {BURSTS}"""
 
 
-def static_run(setting, code, check, codes, bursts, name):
-    """The replica margins at the given codes, then the bursts where asked, with the logic held static."""
+def static_run(setting, code, check):
+    """The replica margins of the walk from the held code, then the bursts, with the logic held static."""
     params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
-    body = HEADER.format(tone=TONE_HZ, codes=" ".join(str(one) for one in codes)) + (HELD if bursts else "")
+    body = HEADER.format(tone=TONE_HZ, held=code, last=calibration.LAST_CODE) + HELD
     text = ngspice.run(decks.deck(setting, f"function at {setting.corner}", body + ".endc\n", logic="static",
-                                  params=params), setting.folder, name)
+                                  params=params), setting.folder, "static")
     decks.same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
     return margins(text)
 
@@ -82,7 +110,7 @@ def margins(text):
     for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "margin":
-            found[int(words[1])] = float(words[2])
+            found[int(float(words[1]))] = float(words[2])
     return found
 
 
@@ -109,15 +137,7 @@ def main():
     setting = decks.Setting()
     code, failed, check = decks.calibrate(setting)
 
-    # The sweep starts as a window around the held code and grows only where
-    # the window does not settle the lowest passing code.
-    window = range(max(1, code - SPAN), min(calibration.LAST_CODE, code + SPAN) + 1)
-    found = static_run(setting, code, check, window, True, "static")
-    for extra in range(calibration.LAST_CODE // SPAN + 1):
-        codes = calibration.sweep_extension(found, 2 * SPAN)
-        if not codes:
-            break
-        found.update(static_run(setting, code, check, codes, False, f"sweep_{extra}"))
+    found = static_run(setting, code, check)
     lowest = calibration.lowest_passing(found)
     figures = [isolation(setting.folder / f"burst_{selected}.txt", selected) for selected in ("a", "b")]
 

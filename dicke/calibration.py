@@ -38,17 +38,6 @@ def lowest_passing(margins):
     return next((code for code in codes if margins[code] > 0), None)
 
 
-def sweep_extension(margins, span):
-    """The codes to sweep next where a window {code: margin} does not yet settle the lowest passing code:
-    below it while its first code passes, above it while its last code fails. Empty when it is settled."""
-    first, last = min(margins), max(margins)
-    if first > 1 and margins[first] > 0:
-        return list(range(max(1, first - span), first))
-    if last < LAST_CODE and margins[last] <= 0:
-        return list(range(last + 1, min(LAST_CODE, last + span) + 1))
-    return []
-
-
 def code_offset(held, lowest):
     """How many codes the held code lies above the lowest passing one. Where no code passes, the held code
     must be the last one, so the offset is counted from there."""

@@ -179,12 +179,12 @@ they say extracted.
        bursts, its 63-point static sweep and the calibration transients.
      - serious (CI)
      - The burst is 1.0 ns with a 0.5 ns window (the network settles within
-       0.3 ns), the static sweep is a window of the held code plus and minus
-       six codes that grows only where it does not settle the lowest passing
-       code, and the calibration transients run with abstol 1e-10, vntol
-       1e-5 and chgtol 1e-13, which halved their time with the same codes.
-       The state bench sets abstol and vntol only (see the note on CI
-       time).
+       0.3 ns), the static sweep walks from the held code to the lowest
+       passing code and its failing neighbour, the calibration transients
+       run with abstol 1e-10, vntol 1e-5 and chgtol 1e-13, which halved
+       their time with the same codes, and the whole-IP configuration sets
+       pivtol 1e-16, which kept the solver's fill-in at ss_cold. The state
+       bench sets abstol and vntol only (see the note on CI time).
      - the CPU time of the whole CI run, reported with each landing
    * - D6
      - The tracking bench fed the shunt from an ideal source, and the

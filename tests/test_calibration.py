@@ -54,16 +54,6 @@ def test_unsettled_sweep_fails(margins):
         calibration.lowest_passing(margins)
 
 
-def test_extension_goes_down_then_up():
-    passing = {code: 1.0 for code in range(20, 30)}
-    assert calibration.sweep_extension(passing, 6) == [14, 15, 16, 17, 18, 19]
-    failing = {code: -1.0 for code in range(20, 30)}
-    assert calibration.sweep_extension(failing, 6) == [30, 31, 32, 33, 34, 35]
-    assert calibration.sweep_extension({code: -1.0 for code in range(58, 64)}, 6) == []
-    assert calibration.sweep_extension({1: 1.0, 2: 1.0}, 6) == []
-    assert calibration.sweep_extension({22: -1.0, 23: 1.0}, 6) == []
-
-
 def test_offsets_in_both_directions():
     assert calibration.code_offset(27, 23) == 4
     assert calibration.code_offset(23, 27) == -4

@@ -95,3 +95,86 @@ state bench therefore runs with abstol 1e-10 and vntol 1e-5 and without the
 chgtol of the calibration runs. At ss_hot this copy ran in 1 min 51 s with
 an on error of 0.36%. The function bench's stand-in .sp was cut to the one
 frequency that it reads at the same time.
+
+5. Solver pivots at ss_cold
+---------------------------
+
+A whole CI run of commit fb5f39d on a clean clone, with the same benches as
+the 88.1 minute run, took 96.8 minutes of CPU (5770 s user, 36 s system,
+17.4 minutes on 8 cores). Its runs at ss_cold took two to three times the
+time of tt: cal 137 s against 57 s, state 350 s against 139 s, function
+437 s against 200 s.
+
+`rusage all` on copies of the cal bench's decks at tt and ss_cold gave
+nearly the same iterations (16426 and 15217) and load time (51 s and 53 s),
+but a factor time of 9 s at tt against 88 s at ss_cold, where the matrix
+filled 19076 entries against 3493 at tt.
+
+First attempt, KLU. Copies of the run folders with `.option klu` ran the cal
+deck at ss_cold in 47 s and the state deck at ss_cold in 124 s with the same
+figures, so the whole-IP configuration selected KLU (commit 6ec06ff, not
+kept). Its whole CI run failed: with KLU the operating point stopped with
+'timestep too small' in 17 runs: the cal bench at three tt samples, the
+function bench at two corners and seven tt samples, the drift bench, the
+replica bench at three tt samples and the DAC linearity bench at one. KLU
+was dropped.
+
+Second attempt, the pivot threshold. The default solver fixes its pivot
+order from the values of the first matrix and refuses any pivot under pivtol
+(1e-13). The first 0.3 us of the cal deck at ss_cold filled 19076 entries
+with the default pivtol and 2530 with pivtol 1e-16 or 1e-20, in the same 907
+iterations; pivrel at 1e-6, 1e-4 or 1e-2 left the fill-in at 19314 to 23410.
+The whole-IP configuration sets pivtol 1e-16 (`options` of [spice] in
+signoff/dicke_switch.toml). Copies of the run folders of the 96.8 minute run
+with that option, ten decks run together on 8 cores, gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU in that CI run, default (wall, s)
+     - CPU, pivtol 1e-16 (s)
+     - Figures against that CI run
+   * - cal at ss_cold
+     - 137
+     - 88.5
+     - the same to 6 digits
+   * - cal at tt sample 2
+     - 58
+     - 93.4
+     - the same to 6 digits
+   * - state at ss_cold
+     - 350
+     - 183.7
+     - the same to 6 digits
+   * - state at tt
+     - 139
+     - 188.0
+     - the same as printed
+   * - function static run at ss_cold (replica sweep, two bursts)
+     - about 290
+     - 169.6
+     - burst isolation 21.6037 dB and margins the same
+   * - function static run at tt sample 1
+     - about 240
+     - 172.0
+     - burst isolation 22.7948 dB and margins the same
+   * - drift, sparam at ss_cold, DAC linearity, replica (sample 3)
+     - 
+     - 12.3, 9.2, 3.7, 22.4
+     - S-parameters within 1e-11, the replica's figures to 8 digits
+
+Ten decks on 8 cores ran slower than the same decks in CI (the cal deck
+at tt sample 2 among them, 93.4 s against 58 s), so these CPU figures show
+the ss_cold decks' gain only. Run two at a time, the state
+deck at tt took 180.2 s with the default pivtol and 171.3 s with 1e-16
+(fill-in 3493 and 2644), and the function static run at tt 176.8 s and
+183.2 s (fill-in 2428 and 4687): at tt the threshold changes little.
+
+The function bench's static replica sweep was a window of the held code
+plus and minus six codes, 13 operating points of about 3 s each, each from
+gmin stepping (a DC sweep over the same codes took as long, and 400
+iterations did not converge from the previous code). It is now a walk from
+the held code, down while the code passes and up while it fails, which
+gives the same lowest passing code from two to four operating points where
+the calibration is right.
