@@ -178,3 +178,47 @@ iterations did not converge from the previous code). It is now a walk from
 the held code, down while the code passes and up while it fails, which
 gives the same lowest passing code from two to four operating points where
 the calibration is right.
+
+6. Burst window
+---------------
+
+The CI run of commit 807f40f on a clean clone, with pivtol 1e-16 and the
+walk, took 83.9 minutes of CPU (4996 s user, 38 s system, 14.0 minutes on
+8 cores), and the function bench's two bursts were still about 22 minutes of
+it. The table below gives the burst isolation of every run of that CI run
+over three windows of the same 1.0 ns waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 0.5 to 1.0 ns (dB)
+     - 0.4 to 0.8 ns (dB)
+     - 0.3 to 0.7 ns (dB)
+   * - tt
+     - 21.106
+     - 21.109
+     - 21.113
+   * - ss_cold
+     - 21.604
+     - 21.608
+     - 21.616
+   * - ss_hot
+     - 21.355
+     - 21.357
+     - 21.353
+   * - ff_hot
+     - 20.865
+     - 20.872
+     - 20.885
+   * - tt samples 1 to 8, least
+     - 20.584
+     - 20.587
+     - 20.592
+   * - tt samples 1 to 8, largest change from 0.5 to 1.0 ns
+     -
+     - 0.005
+     - 0.015
+
+The burst is 0.8 ns and its window 0.4 to 0.8 ns (56 periods), which reads
+0.002 to 0.007 dB above the 0.5 to 1.0 ns window.

@@ -95,6 +95,9 @@ the next table, from the same run.
 | Replica Ron at code 32, mean and three sigma (ohm) | 2.73 to 3.70 | 2.92 to 3.42 |
 
 The held codes of the eight samples are 63, 24, 20, 22, 29, 17, 24 and 19.
+Sample 1 ends with cal_fail and holds code 63, its fail-safe code, because
+the comparator's answer near its threshold is no clean logic level
+(doc/failures/cal_fail_sample.rst); the other seven end without cal_fail.
 A part calibrated at -20 C with vref 3% high (code 9) keeps 21.03 dB of
 isolation at 85 C. The isolation stretch row (26 dB) is missed at every
 corner. Each drawn block passes DRC and LVS in its own configuration, with
