@@ -222,3 +222,9 @@ over three windows of the same 1.0 ns waveforms.
 
 The burst is 0.8 ns and its window 0.4 to 0.8 ns (56 periods), which reads
 0.002 to 0.007 dB above the 0.5 to 1.0 ns window.
+
+The CI run of commit 0c88f8d on a clean clone, with this burst, took 76.0
+minutes of CPU (4523 s user, 36 s system, 13.0 minutes on 8 cores). Two
+runs of the same commit on this machine have differed by up to 10% in CPU
+time (88.1 and 96.8 minutes for 2ab23c4 and fb5f39d, whose benches were the
+same), so the margin to 90 minutes is about that much.

@@ -54,7 +54,7 @@ of each drawn block with parallel fingers merged (scripts/merge_extracted.py).
 ## 2. Results
 
 The figures below come from the last whole CI run (`.ci/run` on a clean
-clone of commit 2ab23c4, `signoff run signoff/dicke_switch.toml`). The shunt
+clone of commit 0c88f8d, `signoff run signoff/dicke_switch.toml`). The shunt
 pair, the base DACs and the replica are simulated from their extracted
 layouts (Magic's extraction with parallel fingers merged), with the loop
 inductance computed from the drawn shunt. The comparator, bias, level
@@ -72,9 +72,9 @@ corner, so the held code is given for the cal bench.
 | Return loss, common port (dB) | at least 10 | 16.48 | 12.70 | 12.54 | 18.31 |
 | Return loss, selected throw (dB) | at least 10 | 15.39 | 13.96 | 13.13 | 16.16 |
 | Supply power after calibration (mW) | at most 12 at tt | 8.91 | 8.03 | 7.79 | 9.75 |
-| On-current error from 50 ns (%) | at most 2 | 0.17 | 0.20 | 0.36 | 0.17 |
+| On-current error from 50 ns (%) | at most 2 | 0.17 | 0.20 | 0.43 | 0.17 |
 | Off-current residual from 50 ns (%) | at most 1 | 0.0004 | 0.0004 | 0.0003 | 0.0002 |
-| Function, 140 GHz burst isolation (dB) | at least 20 | 21.11 | 21.60 | 21.36 | 20.87 |
+| Function, 140 GHz burst isolation (dB) | at least 20 | 21.11 | 21.61 | 21.36 | 20.87 |
 | Function stand-in, .sp isolation at 140 GHz (dB) | at least 20 | 23.12 | 22.52 | 22.11 | 23.60 |
 | Replica Ron against shunt RF Ron (%) | within 10 | 2.5 | 1.6 | 2.6 | 7.7 |
 | Held code less lowest passing code | within 5 | 2 | 0 | 0 | 1 |
@@ -88,7 +88,7 @@ the next table, from the same run.
 | Figure | Limit | Samples |
 |---|---|---|
 | Supply power after calibration (mW) | at most 12 | 8.80 to 9.25 |
-| Function, burst isolation (dB) | at least 20 | 20.58 to 22.79 |
+| Function, burst isolation (dB) | at least 20 | 20.59 to 22.80 |
 | Function stand-in, .sp isolation (dB) | at least 20 | 22.73 to 23.68 |
 | Comparator offset, three sigma (mV) | at most 2 | 1.67 |
 | DAC DNL (LSB) | at most 0.5 | 0.05 to 0.37 |
@@ -102,8 +102,8 @@ A part calibrated at -20 C with vref 3% high (code 9) keeps 21.03 dB of
 isolation at 85 C. The isolation stretch row (26 dB) is missed at every
 corner. Each drawn block passes DRC and LVS in its own configuration, with
 its row met at every corner: the shunt's Ron at full-scale base current,
-the DAC's full scale and the replica's forced current. The run took 88.1
-minutes of CPU (16.1 minutes on 8 cores), and the rows of the Verilog-A
+the DAC's full scale and the replica's forced current. The run took 76.0
+minutes of CPU (4523 s user and 36 s system, 13.0 minutes on 8 cores), and the rows of the Verilog-A
 model and the OpenROAD flow stay on signoff/pending. The record with
 mismatch at the slow corners is in doc/slow_mismatch.rst, and the block
 benches at the range crossings are in doc/crossings.rst.
