@@ -17,7 +17,7 @@ DRAWN      := shunt_pair base_dac replica
 # The benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv sparam plot rtl logic layout extracted test clean
+.PHONY: all venv sparam plot plots datasheet rtl logic layout extracted va test clean
 
 # main job: calibrate, then S-parameters of both states
 all: sparam
@@ -62,10 +62,20 @@ $(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice spice/level_shifter.sp
 	$(PYTHON) scripts/merge_extracted.py $(BUILD)/merged/magic/$*.spice $@
 
 # ---------------------------------------------------------------------------
+# Verilog-A shunt model
+# ---------------------------------------------------------------------------
+
+va: $(BUILD)/va/dicke_shunt.osdi
+
+$(BUILD)/va/%.osdi: va/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# ---------------------------------------------------------------------------
 # Main job and datasheet plot
 # ---------------------------------------------------------------------------
 
-sparam: venv rtl layout extracted
+sparam: venv rtl va layout extracted
 	signoff sim $(CONFIG) sparam --corner $(CORNER)
 	@mkdir -p $(BUILD)/sparam
 	cp $(SIMDIR)/*.s3p $(BUILD)/sparam/
@@ -73,7 +83,17 @@ sparam: venv rtl layout extracted
 
 plot: venv
 	$(PYTHON) scripts/sparam_plot.py $(BUILD)/sparam/dicke_switch_$(CORNER)_a.s3p $(BUILD)/sparam/dicke_switch_$(CORNER)_b.s3p \
-	  "Extracted core at $(CORNER) after calibration (make)" doc/sparam_$(CORNER).png
+	  "Extracted core at $(CORNER) after calibration (make)" $(BUILD)/sparam/sparam_$(CORNER).png
+
+# datasheet figures from the last full sign-off run, and the drawn blocks
+plots: venv layout
+	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/dicke_switch doc
+	$(PYTHON_EXE) scripts/layout_picture.py --out doc $(patsubst %,$(BUILD)/gds/%.gds,$(DRAWN))
+
+# datasheet tables of the same run, which RUN names (RUN="the CI run of ...")
+datasheet: plots
+	@test -n "$(RUN)" || { echo "datasheet: RUN must name the sign-off run"; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py --root $(BUILD)/signoff --run "$(RUN)" --out doc/datasheet_figures.rst
 
 include rtl/logic.mk
 
@@ -82,3 +102,13 @@ test: venv rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Record outside CI
+# ---------------------------------------------------------------------------
+
+.PHONY: drift-record
+
+# held codes from -20 to 85 C with the Verilog-A shunts, for doc/drift_model.rst
+drift-record: venv rtl va layout extracted
+	signoff sim records/drift_model.toml drift_model --corner tt

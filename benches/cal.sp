@@ -3,6 +3,7 @@
 .include lib/harness.spice
 .include ../spice/dicke_switch.spice
 .include ../spice/qwave_line.spice
+.include ../spice/rf_path.spice
 .include ../spice/sar_cal.spice
 
 * Tolerances for the calibration transient. Its currents are microamperes and
@@ -19,6 +20,7 @@ Rtb      throw_b   0        50
 set num_threads=1
 save v(vdd) v(vref) v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 save v(xdut.cmp_p) v(xdut.cmp_m) v(xdut.cmp_out) v(vdd_s) v(vdrive_s) vvdd#branch vvdrive#branch
+save v(xdut.rcode0_b) v(xdut.rcode1_b) v(xdut.rcode2_b) v(xdut.rcode3_b) v(xdut.rcode4_b) v(xdut.rcode5_b)
 tran 1n 6.6u 0 2n
 
 * Clock edge n after the release lies at 350 ns + (n - 1) x 100 ns. The first
@@ -73,4 +75,9 @@ echo "decision_errors = $&decision_errors"
 if done and (fail eq 0) and (decision_errors eq 0)
   echo "cycles = $&cycles"
 end
+
+* replica difference and trial code for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata calibration_wave.txt v(vdd) diff v(xdut.rcode0_b) v(xdut.rcode1_b) v(xdut.rcode2_b) v(xdut.rcode3_b) v(xdut.rcode4_b) v(xdut.rcode5_b)
 .endc

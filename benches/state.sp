@@ -3,6 +3,7 @@
 .include lib/harness.spice
 .include ../spice/dicke_switch.spice
 .include ../spice/qwave_line.spice
+.include ../spice/rf_path.spice
 .include ../spice/sar_cal.spice
 
 * At the default abstol and vntol the steps collapse at every clock edge, and
@@ -19,7 +20,13 @@ Rtb      throw_b   0        50
 .control
 set num_threads=1
 save v(vdd) v(cal_done) l.xdut.xlfa.l1#branch l.xdut.xlfb.l1#branch
+save v(sel)
 tran 1n 8u 0 2n
+
+* feed currents and select for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata state_wave.txt v(vdd) v(sel) l.xdut.xlfa.l1#branch l.xdut.xlfb.l1#branch
 
 * Base current flows from the DAC's line into the base, against the sense of
 * the feed inductor's branch current.

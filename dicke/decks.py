@@ -8,7 +8,7 @@ from pathlib import Path
 from . import calibration, ngspice, sparams
 
 ROOT = Path(__file__).resolve().parents[1]
-TOP_FILES = ("spice/dicke_switch.spice", "spice/qwave_line.spice")
+TOP_FILES = ("spice/dicke_switch.spice", "spice/qwave_line.spice", "spice/rf_path.spice")
 CLOCK_PERIOD = 100e-9
 CAL_STOP = 6.6e-6
 

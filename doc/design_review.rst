@@ -60,8 +60,10 @@ they say extracted.
    * - R5
      - A model of Ron and a lossless Coff misses the 0.5 dB agreement row.
      - serious
-     - The model adds an off-state series resistance.
-     - model_agreement row (the model is not built yet)
+     - The Verilog-A model (va/dicke_shunt.va) keeps the off capacitance
+       behind a series resistance in both states, both fitted from the
+       same .sp characterisation as Ron.
+     - model_agreement row at every corner (model bench)
    * - R6
      - Capturing one cycle after the trial leaves 100 ns for a replica that
        settles with 260 ns at low codes on ss_cold.

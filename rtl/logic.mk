@@ -24,3 +24,9 @@ $(LOGIC_DIR)/%.vvp: tb/%.sv rtl/sar_cal.sv
 
 logic: $(LOGIC_TB:%=$(LOGIC_DIR)/%.vvp)
 	@for bench in $(LOGIC_TB); do $(VVP) -n $(LOGIC_DIR)/$$bench.vvp || exit 1; done
+
+# OpenROAD flow and gate-level bench
+.PHONY: flow
+
+flow:
+	python3 flow/flow.py $(BUILD)/flow

@@ -9,33 +9,13 @@
 * RF path
 * ---------------------------------------------------------------------------
 
-* DC blocks
-XCcom   common  junc    cap_cmim     w=14.1u  l=14.1u     $ 300 fF, 3.8 ohm at 140 GHz
-XCta    throw_a node_a  cap_cmim     w=14.1u  l=14.1u
-XCtb    throw_b node_b  cap_cmim     w=14.1u  l=14.1u
-
-* quarter-wave lines
-XLINa   junc    node_a  vss  qwave_line
-XLINb   junc    node_b  vss  qwave_line
-
-* resonators, emitter DC return
-XLRa    node_a  vss     rf_inductor  l=33p    q=15       $ drawn shunt's excess over the pi's 22 fF, centred at 145 GHz
-XLRb    node_b  vss     rf_inductor  l=33p    q=15
-
-* shunt loops, drawn stack and collector ground
-XLSa    coll_a  vss     rf_inductor  l={l_loop} q=20     $ drawn loop, extraction gives no inductance
-XLSb    coll_b  vss     rf_inductor  l={l_loop} q=20
+XRF     common throw_a throw_b node_a coll_a node_b coll_b vss rf_path
 
 * base feeds
 XLFa    base_a  line_a  rf_inductor  l=300p   q=15       $ 235 ohm at 125 GHz keeps the base off the RF path
 XLFb    base_b  line_b  rf_inductor  l=300p   q=15
 
 XSH     node_a base_a coll_a node_b base_b coll_b vss shunt_pair
-
-* RF wiring
-XCWj    junc    vss     cparasitic   c=3f                 $ junction star
-XCWa    node_a  vss     cparasitic   c=3f                 $ throw node to resonator and block
-XCWb    node_b  vss     cparasitic   c=3f
 
 * ---------------------------------------------------------------------------
 * Base drive

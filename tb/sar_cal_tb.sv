@@ -114,9 +114,16 @@ module sar_cal_tb;
     expect_value("en_b", en_b, armed && !sel);
   endtask
 
-  always @(en_a or en_b)
+  // A netlist simulated without delays shows both high for zero time while
+  // its gates settle after sel or rst_n moves, so on a netlist the check
+  // reads the enables 1 ps later.
+  always @(en_a or en_b) begin
+`ifdef GATE_LEVEL
+    #1ps;
+`endif
     if (en_a === 1'b1 && en_b === 1'b1)
       fail("en_a and en_b are both high");
+  end
 
   // ---------------------------------------------------------------------------
   // One calibration
