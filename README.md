@@ -11,6 +11,13 @@ down, and sel chooses the throw with no clock. The core (shunt pair, base
 DAC and replica) is drawn from the kit's PCells, and every bench simulates
 it extracted.
 
+A Verilog-A model of one side of the shunt (va/dicke_shunt.va, compiled by
+OpenVAF) gives Ron against base current and temperature and the off
+capacitance behind its series loss. It is fitted in CI at every corner from
+the extracted shunt devices and held to them on insertion loss at 140 GHz.
+The calibration logic goes through the kit's stock OpenROAD flow. The
+datasheet is doc/datasheet.rst.
+
 ## 1. Block diagram
 
 ```
@@ -43,8 +50,10 @@ rtl/sar_cal.sv. The table below lists them.
 | bias | spice/bias.spice | vbp and vbc branches of 100 uA with cap_cmim, comparator and replica sinks |
 | qwave_line | spice/qwave_line.spice | lumped pi of Q 20, 54.9 pH |
 | rf_inductor | spice/rf_inductor.spice | L with series R for a given Q at 140 GHz |
-| dicke_switch | spice/dicke_switch.spice | top level, 33 pH resonators, the drawn shunt loop, logic in and out through kit buffer cells |
-| sar_cal | rtl/sar_cal.sv | reset and comparator synchronisers, 59-cycle search |
+| rf_path | spice/rf_path.spice | DC blocks, lines, 33 pH resonators and the drawn shunt loops around the shunts |
+| dicke_switch | spice/dicke_switch.spice | top level, base feeds, logic in and out through kit buffer cells |
+| sar_cal | rtl/sar_cal.sv, flow/ | reset and comparator synchronisers, 59-cycle search, its OpenROAD flow |
+| dicke_shunt | va/dicke_shunt.va | Verilog-A model of one side of the shunt |
 
 The shunt's loop inductance (emitter stack and collector ground, 2.06 pH a
 side) is computed from the built GDS by scripts/shunt_loop.py, because
@@ -54,69 +63,57 @@ of each drawn block with parallel fingers merged (scripts/merge_extracted.py).
 ## 2. Results
 
 The figures below come from the last whole CI run (`.ci/run` on a clean
-clone of commit 0c88f8d, `signoff run signoff/dicke_switch.toml`). The shunt
-pair, the base DACs and the replica are simulated from their extracted
-layouts (Magic's extraction with parallel fingers merged), with the loop
-inductance computed from the drawn shunt. The comparator, bias, level
-shifters outside the drawn blocks, kit buffers and the passive network are
-schematic. signoff labels every row "on the schematic" because some cells
-of each bench are schematic. Each bench calibrates in its own run at its own
-corner, so the held code is given for the cal bench.
+clone of commit cc51fb0), which ended with SIGNOFF PASS on all four
+configurations and an empty signoff/pending. The shunt pair, the base DACs
+and the replica are simulated from their extracted layouts (Magic's
+extraction with parallel fingers merged), with the loop inductance computed
+from the drawn shunt. The comparator, bias, level shifters outside the drawn
+blocks, kit buffers and the passive network are schematic, so signoff labels
+the rows "on the schematic". The model rows are the Verilog-A model's
+figures, fitted in the same run. doc/datasheet.rst gives every row of the
+run, generated from its run folders, and the tables below follow it.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Held code (cal bench) | | 21 | 63 | 63 | 13 |
-| Calibration cycles | at most 64 | 59 | 59 | 59 | 59 |
 | Insertion loss, worst over 125 to 155 GHz (dB) | at most 3.5 | 2.30 | 2.89 | 3.00 | 1.94 |
 | Isolation, worst (dB) | at least 20 | 22.18 | 21.89 | 21.53 | 22.44 |
 | Return loss, common port (dB) | at least 10 | 16.48 | 12.70 | 12.54 | 18.31 |
 | Return loss, selected throw (dB) | at least 10 | 15.39 | 13.96 | 13.13 | 16.16 |
-| Supply power after calibration (mW) | at most 12 at tt | 8.91 | 8.03 | 7.79 | 9.75 |
+| Calibration cycles | at most 64 | 59 | 59 | 59 | 59 |
 | On-current error from 50 ns (%) | at most 2 | 0.17 | 0.20 | 0.43 | 0.17 |
 | Off-current residual from 50 ns (%) | at most 1 | 0.0004 | 0.0004 | 0.0003 | 0.0002 |
 | Function, 140 GHz burst isolation (dB) | at least 20 | 21.11 | 21.61 | 21.36 | 20.87 |
 | Function stand-in, .sp isolation at 140 GHz (dB) | at least 20 | 23.12 | 22.52 | 22.11 | 23.60 |
-| Replica Ron against shunt RF Ron (%) | within 10 | 2.5 | 1.6 | 2.6 | 7.7 |
+| Model against transistors, loss at 140 GHz (dB) | at most 0.5 | 0.14 | 0.07 | 0.01 | 0.18 |
+| Model Ron at 2.52 mA of base current (ohm) | at most 4 | 3.08 | 3.69 | 3.93 | 2.51 |
+| Model Coff (fF) | 26.35 to 35.65 | 30.39 | 33.58 | 34.38 | 27.12 |
+| Replica Ron against shunt RF Ron (%) | within 10 | 2.49 | 1.58 | 2.59 | 7.74 |
 | Held code less lowest passing code | within 5 | 2 | 0 | 0 | 1 |
-| Search decisions against the replica | 0 | 0 | 0 | 0 | 0 |
-| Held code with vref at 130 mV | at most 62 | | 6 | 21 | |
-| Decision errors with vref at 130 mV | 0 | | 0 | 0 | |
 
-The rows with eight fixed-seed mismatch samples at tt gave the figures in
-the next table, from the same run.
+The rows with eight fixed-seed mismatch samples at tt gave supply power
+after calibration of 8.80 to 9.25 mW (at most 12), burst isolation of 20.59
+to 22.80 dB and its .sp stand-in of 22.73 to 23.68 dB (at least 20), a
+comparator offset of 1.67 mV at three sigma (at most 2), DAC DNL of 0.05 to
+0.37 LSB (at most 0.5) and replica Ron of 2.92 to 3.42 ohm at three sigma
+(2.73 to 3.70). The calibration logic routes with no violation and has
+9.69 ns of setup and 0.13 ns of hold slack, the worse of the slow and fast
+corners with a 5% derate, and its self-checking testbench passes on the
+routed netlist. A part calibrated at -20 C with vref 3% high keeps 21.03 dB
+of isolation at 85 C. Each drawn block passes DRC, LVS and its own row, and
+the four planted faults are caught. The isolation stretch row (26 dB) is
+missed at every corner. The run took 88.0 minutes of CPU (5216 s user and
+61 s system, 15.2 minutes on 8 cores).
 
-| Figure | Limit | Samples |
-|---|---|---|
-| Supply power after calibration (mW) | at most 12 | 8.80 to 9.25 |
-| Function, burst isolation (dB) | at least 20 | 20.59 to 22.80 |
-| Function stand-in, .sp isolation (dB) | at least 20 | 22.73 to 23.68 |
-| Comparator offset, three sigma (mV) | at most 2 | 1.67 |
-| DAC DNL (LSB) | at most 0.5 | 0.05 to 0.37 |
-| Replica Ron at code 32, mean and three sigma (ohm) | 2.73 to 3.70 | 2.92 to 3.42 |
+The plot below, generated by scripts/datasheet_plots.py from the same run,
+shows both states at tt and at ss_hot after calibration.
 
-The held codes of the eight samples are 63, 24, 20, 22, 29, 17, 24 and 19.
-Sample 1 ends with cal_fail and holds code 63, its fail-safe code, because
-the comparator's answer near its threshold is no clean logic level
-(doc/failures/cal_fail_sample.rst); the other seven end without cal_fail.
-A part calibrated at -20 C with vref 3% high (code 9) keeps 21.03 dB of
-isolation at 85 C. The isolation stretch row (26 dB) is missed at every
-corner. Each drawn block passes DRC and LVS in its own configuration, with
-its row met at every corner: the shunt's Ron at full-scale base current,
-the DAC's full scale and the replica's forced current. The run took 76.0
-minutes of CPU (4523 s user and 36 s system, 13.0 minutes on 8 cores), and the rows of the Verilog-A
-model and the OpenROAD flow stay on signoff/pending. The record with
-mismatch at the slow corners is in doc/slow_mismatch.rst, and the block
-benches at the range crossings are in doc/crossings.rst.
-
-The plot below shows both states at tt after calibration, from the
-Touchstone files of the same run's sparam bench (scripts/sparam_plot.py).
-
-![S-parameters at tt](doc/sparam_tt.png)
+![S-parameters at tt and ss_hot](doc/sparam_corners.png)
 
 ## 3. Setting up
 
-The project needs ngspice with d_cosim, Icarus Verilog, KLayout with its
-Python (`$PYTHON_EXE`), Magic and Netgen, Python 3, the IHP SG13G2 PDK under
+The project needs ngspice with d_cosim, Icarus Verilog, OpenVAF, KLayout
+with its Python (`$PYTHON_EXE`), Magic and Netgen, Yosys, OpenROAD and the
+OpenROAD flow scripts (`$FLOW_HOME`), Python 3, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and the sign-off command `signoff`. `make` and `make test` make
 the Python environment themselves (build/venv, from requirements.txt). A run of `signoff run` is signed off only when its
 last line is `SIGNOFF PASS`. The two commands below run the main job and the
@@ -125,8 +122,13 @@ tests.
 ```
 make          # layouts, extraction, calibrate at tt, S-parameters of both states under build/sparam
 make test     # Python environment, logic image, measurement code tests (as .ci/run calls them)
-make plot     # after make: doc/sparam_tt.png from the Touchstone files
 ```
+
+Other targets: `make plot` (after `make`, a plot of the Touchstone files in
+build/sparam), `make flow` (the OpenROAD flow and the gate-level testbench
+into build/flow), `make drift-record` (doc/drift_model.rst) and
+`make datasheet RUN="..."` (the datasheet's plots and tables from the run
+folders of a whole `signoff run`, which RUN names).
 
 `.ci/run` installs what is missing, builds the logic, the layouts and their
 extractions from source, runs `make test`, runs `signoff run` on each
@@ -135,8 +137,9 @@ block with DRC, LVS and its own row in shunt_pair.toml, base_dac.toml and
 replica.toml), and prints signoff/pending, which lists every row and part
 that is not met or not built yet, with its reason. Runs too long for CI are
 kept outside signoff/: crossings/crossings.toml (block benches at the range
-crossings, doc/crossings.rst) and records/slow_mismatch.toml (calibration and
-S-parameters with mismatch at the slow corners).
+crossings, doc/crossings.rst), records/slow_mismatch.toml (calibration and
+S-parameters with mismatch at the slow corners) and records/drift_model.toml
+(held codes over temperature with the model's shunts).
 
 ## 4. Documents
 
@@ -144,6 +147,8 @@ The documents below are kept under doc/.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the datasheet, with every row of the last CI run and its plots |
+| doc/drift_model.rst | loss and isolation from -20 to 85 C at held codes, with the model's shunts |
 | doc/design_review.rst | the findings of the reviews, each with its failing case, fix and covering test or run |
 | doc/crossings.rst | every block's shortest bench at the four range crossings outside the corners of CI |
 | doc/slow_mismatch.rst | calibration and S-parameters with eight mismatch samples at ss_cold and ss_hot |
