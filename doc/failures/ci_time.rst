@@ -228,3 +228,19 @@ minutes of CPU (4523 s user, 36 s system, 13.0 minutes on 8 cores). Two
 runs of the same commit on this machine have differed by up to 10% in CPU
 time (88.1 and 96.8 minutes for 2ab23c4 and fb5f39d, whose benches were the
 same), so the margin to 90 minutes is about that much.
+
+7. Model and flow benches
+-------------------------
+
+The CI run of commit cc51fb0 on a clean clone added the model bench (four
+runs of a few seconds), the flow bench (the OpenROAD flow on two cores, its
+two DRC runs and the gate-level testbench, about 2.1 minutes of CPU when run
+alone) and the two faults of the whole-IP configuration (12 s). It took 88.0
+minutes of CPU (5216 s user, 61 s system, 15.2 minutes on 8 cores), against
+76.0 minutes for the run of 0c88f8d, whose analog benches were the same. The
+additions account for about 3 minutes of the difference, and the rest lies
+within the run-to-run spread noted above, so the margin to 90 minutes is
+now smaller than that spread. In that run the function bench's twelve runs
+took about 170 s each (calibration 52 to 69 s, the two bursts 35 to 186 s),
+and the cal bench's fourteen about 70 s each, which together are more than
+half of the total.
