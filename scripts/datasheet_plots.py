@@ -198,7 +198,9 @@ def sparam_figure(root):
 
 def ron_figure(root):
     corner = "tt"
-    groups = read_ron(root / "spec" / "model" / corner / "model_ron.csv")
+    folder = root / "spec" / "model" / corner
+    groups = read_ron(folder / "model_ron.csv")
+    kind = netlist_kind(folder)
     figure, axes = new_figure(1)
     for shade, (temp, (ib, transistor, model)) in enumerate(sorted(groups.items())):
         axes[0].plot(ib, transistor, "o", color=f"C{shade}", markersize=4, label=f"transistors, {temp:g} C")
@@ -207,7 +209,7 @@ def ron_figure(root):
     axes[0].set_ylabel("on-resistance (ohm)")
     axes[0].legend(fontsize=6, ncol=3)
     return finish(figure, axes, "Shunt on-resistance against base current, model (lines) and transistors (markers)",
-                  f"model bench, corner {corner}, model")
+                  f"model bench, corner {corner}, side a, {kind} devices and the model fitted to them")
 
 
 def calibration_figure(root):
