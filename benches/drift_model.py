@@ -69,11 +69,7 @@ def main():
 
     # model fitted at the corner
     pair = model.split_shunt_pair(setting.netlist.read_text())
-    by_side = {side: {} for side in model.SIDES}
-    for temp in sorted({corner_temp, *model.RANGE_C, 27.0}):
-        for side, points in model.characterise(setting.header, setting.folder, pair, temp).items():
-            by_side[side][temp] = points
-    fits = {side: model.fit(by_side[side], corner_temp) for side in model.SIDES}
+    _, fits = model.characterise_and_fit(setting.header, setting.folder, pair, corner_temp)
     shunted = model_setting(setting, pair, fits)
 
     # held codes, calibrated on transistors at each end

@@ -24,12 +24,7 @@ def main():
     pair = model.split_shunt_pair(setting.netlist.read_text())
 
     # characterisation at the corner's temperature and both ends of the range
-    temps = sorted({temp, *model.RANGE_C, 27.0})
-    by_side = {side: {} for side in model.SIDES}
-    for each in temps:
-        for side, points in model.characterise(setting.header, setting.folder, pair, each).items():
-            by_side[side][each] = points
-    fits = {side: model.fit(by_side[side], temp) for side in model.SIDES}
+    by_side, fits = model.characterise_and_fit(setting.header, setting.folder, pair, temp)
 
     # transistors and model in the same passive network
     includes = [ROOT / "spice/qwave_line.spice", ROOT / "spice/rf_path.spice"]
@@ -41,7 +36,7 @@ def main():
     # Ron against base current for the datasheet
     with open(setting.folder / "model_ron.csv", "w") as table:
         table.write("temp_c,ib_ma,ron_transistor_ohm,ron_model_ohm\n")
-        for each in temps:
+        for each in sorted(by_side["a"]):
             off = by_side["a"][each][0][2]
             for ib, _, admittance in by_side["a"][each][1:]:
                 table.write(f"{each:g},{ib * 1e3:.4g},{model.on_resistance(admittance, off):.5f},"

@@ -250,6 +250,16 @@ def fit(points_by_temp, tnom):
                is_base=float(math.exp(intercept)), n_base=float(1 / (slope * vt)), tnom=tnom)
 
 
+def characterise_and_fit(header, folder, pair, temp_c):
+    """Both sides characterised at the corner's temperature, both ends of the range and 27 C, and fitted
+    at the corner's temperature: ({side: {temp_c: points}}, {side: Fit})."""
+    by_side = {side: {} for side in SIDES}
+    for temp in sorted({temp_c, *RANGE_C, 27.0}):
+        for side, points in characterise(header, folder, pair, temp).items():
+            by_side[side][temp] = points
+    return by_side, {side: fit(by_side[side], temp_c) for side in SIDES}
+
+
 # ---------------------------------------------------------------------------
 # Comparison deck
 # ---------------------------------------------------------------------------
