@@ -4,8 +4,10 @@ Density rules in the flow's DRC
 1. Failure
 ----------
 
-The flow bench prints violations = 15 for sar_cal. The router and the
-antenna check find nothing, and every one of the 15 markers of the flow's
+In a run of the flow bench (`signoff sim signoff/dicke_switch.toml flow`,
+on the routed layout of sar_cal, from the working tree before commit
+cc51fb0, when every marker of the flow's deck was counted) the bench
+printed violations = 15. The router and the antenna check find nothing, and every one of the 15 markers of the flow's
 KLayout deck (sg13g2_minimal) is a density rule. The table below lists them
 with the deck's bounds.
 

@@ -5,7 +5,9 @@ Enable overlap in the gate-level bench
 ----------
 
 The self-checking testbench, run by the flow bench on the routed netlist
-(6_final.v with the kit's cell models, no delays), printed failures = 41.
+(6_final.v with the kit's cell models, no delays, in a run of
+`signoff sim signoff/dicke_switch.toml flow` from the working tree before
+commit cc51fb0), printed failures = 41.
 Every failure was "en_a and en_b are both high". Thirty-seven came at the
 start of a case, where rst_n is asserted and sel changes in the same time
 step, and four came at edges 56 and 59 of the two cases that toggle sel
