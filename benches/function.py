@@ -14,13 +14,13 @@ from dicke import burst, calibration, decks, ngspice, sparams  # noqa: E402
 
 TONE_HZ = 140e9
 STEP = 0.18e-12
-STOP = 0.8e-9
-WINDOW = (0.4e-9, 0.8e-9)
+STOP = 0.6e-9
+WINDOW = (0.35e-9, 0.6e-9)
 
 # The network settles within 0.3 ns of the burst's start (tens of ps for the
-# resonators), so 0.4 ns of settling and 56 periods of window are kept. Over
-# the twelve runs of one CI run this window read 0.002 to 0.007 dB above the
-# window from 0.5 to 1.0 ns of the same bursts (doc/failures/ci_time.rst).
+# resonators), so 0.35 ns of settling and 35 periods of window are kept. Over
+# the twelve runs of one CI run this window read -0.002 to +0.010 dB from the
+# window from 0.4 to 0.8 ns of the same bursts (doc/failures/ci_time.rst).
 
 # The first step is a tenth of the print step. At 18 fs it stalls the on
 # shunt's first step in some samples, so the print step is 1 ps and the

@@ -180,8 +180,9 @@ they say extracted.
      - CI took 161 minutes of CPU, most of it in the function bench's 3 ns
        bursts, its 63-point static sweep and the calibration transients.
      - serious (CI)
-     - The burst is 0.8 ns with a 0.4 ns window (the network settles within
-       0.3 ns), the static sweep walks from the held code to the lowest
+     - The burst is 0.6 ns with a 0.25 ns window (the network settles within
+       0.3 ns), the replica block's own configuration runs one operating
+       point, the static sweep walks from the held code to the lowest
        passing code and its failing neighbour, the calibration transients
        run with abstol 1e-10, vntol 1e-5 and chgtol 1e-13, which halved
        their time with the same codes, and the whole-IP configuration sets

@@ -244,3 +244,53 @@ now smaller than that spread. In that run the function bench's twelve runs
 took about 170 s each (calibration 52 to 69 s, the two bursts 35 to 186 s),
 and the cal bench's fourteen about 70 s each, which together are more than
 half of the total.
+
+8. Shorter burst and the replica block's deck
+---------------------------------------------
+
+The CI run of commit d4e0e79 on a clean clone, with the same benches as
+the run of cc51fb0, took 90.7 minutes of CPU (5380 s user, 60 s system,
+15.6 minutes on 8 cores), over the 90-minute bound. The run folders gave
+the function bench's twelve runs 39.2 minutes (the static deck with its
+walk and both bursts 89 to 236 s a run), the cal bench 15.9, the state
+bench 9.8, and the replica block's own configuration 5.8 minutes for four
+operating points that its row needs from one deck that also runs the
+search, the tracking point and the clamp (about 87 s a corner on Magic's
+finger-level extraction).
+
+Two changes followed. The replica configuration runs
+benches/blocks/replica_force.sp, which shares the replica fixture
+(benches/lib/replica_fixture.spice) with benches/blocks/replica.sp and runs
+only the first operating point. Its four corners took 55 s of CPU in all
+with `signoff sim signoff/replica.toml replica`, and gave the same forced
+current (28.469 to 29.983 mA). The burst is 0.6 ns with its window from
+0.35 to 0.6 ns (35 periods). The table below gives the burst isolation of
+every run of the CI run of d4e0e79 over both windows of the same 0.8 ns
+waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 0.4 to 0.8 ns (dB)
+     - 0.35 to 0.6 ns (dB)
+   * - tt
+     - 21.109
+     - 21.111
+   * - ss_cold
+     - 21.608
+     - 21.614
+   * - ss_hot
+     - 21.357
+     - 21.354
+   * - ff_hot
+     - 20.872
+     - 20.882
+   * - tt samples 1 to 8, least
+     - 20.587
+     - 20.589
+   * - tt samples 1 to 8, largest change
+     -
+     - 0.008
+
+The shorter window reads -0.002 to +0.010 dB from the longer one.
