@@ -294,3 +294,8 @@ waveforms.
      - 0.008
 
 The shorter window reads -0.002 to +0.010 dB from the longer one.
+
+The CI run of commit 4ab606d on a clean clone, with both changes, took 77.8
+minutes of CPU (4616 s user, 54 s system, 13.0 minutes on 8 cores). Its
+function rows read 20.88 dB at ff_hot (20.87 before), 21.35 dB at ss_hot
+(21.36) and 20.59 to 22.81 dB over the tt samples (20.59 to 22.80).
