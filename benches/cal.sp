@@ -43,15 +43,20 @@ meas tran verify_diff find diff at=5545n
 meas tran p_core      avg pcore from=6.4u to=6.6u
 meas tran p_drive     avg pdrv from=6.4u to=6.6u
 
-* Every decision must agree with the replica outside the comparator's
-* offset band. A comparator that never leaves its parked fail state ends at
-* code 63 without cal_fail, and only this check tells it from a real result.
+* Every decision must agree with the replica outside the band in which the
+* comparator can't decide at the capture: its resolution there plus three
+* times its input noise (comparator bench). A comparator that never leaves
+* its parked fail state ends at code 63 without cal_fail, and only this check
+* tells it from a real result. Margin and answer at each capture go to
+* captures.txt for the datasheet.
 let margin = v(xdut.cmp_p) - v(xdut.cmp_m)
-let band   = 2m
+let band   = BAND_PLACEHOLDER
 let decision_errors = 0
-foreach capture 1345n 2045n 2745n 3445n 4145n 4845n 5545n
+echo "time margin_v answer_v band_v" > captures.txt
+foreach capture 1.345e-6 2.045e-6 2.745e-6 3.445e-6 4.145e-6 4.845e-6 5.545e-6
   meas tran margin_at find margin at=$capture
   meas tran answer_at find v(xdut.cmp_out) at=$capture
+  echo "$capture $&margin_at $&answer_at $&band" >> captures.txt
   let wrong = ((margin_at gt band) and (answer_at lt half)) or ((margin_at lt -band) and (answer_at gt half))
   let decision_errors = decision_errors + wrong
 end

@@ -35,57 +35,9 @@ wrdata burst_{selected}.txt v(src) v(throw_a) v(throw_b)
 BURSTS = "".join(BURST.format(en_a=int(selected == "b"), en_b=int(selected == "a"), selected=selected,
                               stop=STOP, step=STEP) for selected in ("a", "b"))
 
-HEADER = """
-Vsel     sel_s     0        0
-Vsrc     src       0        dc 0 sin(0 0.1 {tone:g} 0 0)
+SOURCE = f"""
+Vsrc     src       0        dc 0 sin(0 0.1 {TONE_HZ:g} 0 0)
 Rsrc     src       common   50
-Rta      throw_a   0        50
-Rtb      throw_b   0        50
-
-.control
-set num_threads=1
-save v(vdrive) v(xdut.vbp) v(xdut.cmp_p) v(xdut.cmp_m) v(src) v(throw_a) v(throw_b)
-op
-let check = v(vdrive) - v(xdut.vbp)
-echo "static_check = $&check"
-
-* static replica sweep, main DACs off as during the search: a walk from the
-* held code, down while the code passes and up while it fails. The margin
-* rises with code, so the walk ends on both sides of the lowest passing code.
-* The walk keeps its state in variables, since each op makes a new plot.
-set code = {held}
-set dir = 0
-set go = 1
-while $go > 0
-  alterparam st_rcode=$code
-  reset
-  op
-  let margin = v(xdut.cmp_p) - v(xdut.cmp_m)
-  echo "margin $code $&margin"
-  if $dir eq 0
-    set dir = 1
-    if margin > 0
-      set dir = -1
-    end
-  end
-  if $dir < 0
-    if margin <= 0
-      set go = 0
-    end
-    if $code <= 1
-      set go = 0
-    end
-  else
-    if margin > 0
-      set go = 0
-    end
-    if $code >= {last}
-      set go = 0
-    end
-  end
-  let next = $code + $dir
-  set code = "$&next"
-end
 """
 
 HELD = f"""
@@ -95,25 +47,6 @@ alterparam st_cmp_en=0
 alterparam st_rcode=0
 alterparam st_done=1
 {BURSTS}"""
-
-
-def static_run(setting, code, check):
-    """The replica margins of the walk from the held code, then the bursts, with the logic held static."""
-    params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
-    body = HEADER.format(tone=TONE_HZ, held=code, last=calibration.LAST_CODE) + HELD
-    text = ngspice.run(decks.deck(setting, f"function at {setting.corner}", body + ".endc\n", logic="static",
-                                  params=params), setting.folder, "static")
-    decks.same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
-    return margins(text)
-
-
-def margins(text):
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "margin":
-            found[int(float(words[1]))] = float(words[2])
-    return found
 
 
 def isolation(path, selected):
@@ -139,7 +72,7 @@ def main():
     setting = decks.Setting()
     code, failed, check = decks.calibrate(setting)
 
-    found = static_run(setting, code, check)
+    found = decks.replica_walk(setting, code, check, sources=SOURCE, after=HELD, save="v(src) v(throw_a) v(throw_b)")
     lowest = calibration.lowest_passing(found)
     figures = [isolation(setting.folder / f"burst_{selected}.txt", selected) for selected in ("a", "b")]
 

@@ -147,3 +147,79 @@ def sparameters(setting, code, check, temp=None, name="sweep", sweep=BAND_SWEEP)
     if temp is None:
         same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
     return {selected: sparams.read_wrdata(setting.folder / f"state_{selected}.txt") for selected in ("a", "b")}
+
+
+WALK_BODY = """
+Vsel     sel_s     0        0
+Rta      throw_a   0        50
+Rtb      throw_b   0        50
+{sources}
+.control
+set num_threads=1
+save v(vdrive) v(xdut.vbp) v(xdut.cmp_p) v(xdut.cmp_m) {save}
+op
+let check = v(vdrive) - v(xdut.vbp)
+echo "static_check = $&check"
+
+* static replica sweep, main DACs off as during the search: a walk from the
+* held code, down while the code passes and up while it fails. The margin
+* rises with code, so the walk ends on both sides of the lowest passing code.
+* The walk keeps its state in variables, since each op makes a new plot.
+set code = {held}
+set dir = 0
+set go = 1
+while $go > 0
+  alterparam st_rcode=$code
+  reset
+  op
+  let margin = v(xdut.cmp_p) - v(xdut.cmp_m)
+  echo "margin $code $&margin"
+  if $dir eq 0
+    set dir = 1
+    if margin > 0
+      set dir = -1
+    end
+  end
+  if $dir < 0
+    if margin <= 0
+      set go = 0
+    end
+    if $code <= 1
+      set go = 0
+    end
+  else
+    if margin > 0
+      set go = 0
+    end
+    if $code >= {last}
+      set go = 0
+    end
+  end
+  let next = $code + $dir
+  set code = "$&next"
+end
+{after}
+.endc
+"""
+
+
+def replica_walk(setting, code, check, sources="Rcom     common    0        50", after="", save=""):
+    """The replica margins {code: volts} of a static walk from the held code, with the logic held static and
+    the main DACs off as during the search; after runs in the same deck once the walk has ended."""
+    params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
+    body = WALK_BODY.format(sources=sources.strip() + "\n", save=save, held=code, last=calibration.LAST_CODE,
+                            after=after)
+    text = ngspice.run(deck(setting, f"replica walk at {setting.corner}", body, logic="static", params=params),
+                       setting.folder, "static")
+    same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
+    return walk_margins(text)
+
+
+def walk_margins(text):
+    """{code: margin} from the 'margin CODE VOLTS' lines of a walk's log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "margin":
+            found[int(float(words[1]))] = float(words[2])
+    return found

@@ -212,31 +212,51 @@ def ron_figure(root):
                   f"model bench, corner {corner}, side a, {kind} devices and the model fitted to them")
 
 
+def read_captures(path):
+    """(time, margin, answer, band) arrays of the cal bench's captures.txt, one row a capture."""
+    lines = existing(path).read_text().split("\n")
+    if not lines or lines[0].split() != ["time", "margin_v", "answer_v", "band_v"]:
+        raise InputError(f"{path} has no header 'time margin_v answer_v band_v'")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise InputError(f"{path} holds a row that is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) < 1:
+        raise InputError(f"{path} must hold rows of four numbers")
+    return rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+
+
 def calibration_figure(root):
     corner = "tt"
     folder = root / "spec" / "cal" / corner
     wave = read_wave(folder / "calibration_wave.txt",
-                     ["time", "v(vdd)", "diff"] + [CODE_BIT.format(k) for k in range(BITS)])
+                     ["time", "v(vdd)"] + [CODE_BIT.format(k) for k in range(BITS)])
+    time, margin, answer, band = read_captures(folder / "captures.txt")
     kind = netlist_kind(folder)
     us = wave["time"] * 1e6
     code = trial_code(wave)
+    passed = answer > wave["v(vdd)"][0] / 2
 
-    # The difference means nothing while the replica is off, and its
-    # turn-off spike would set the scale, so it is drawn under a code only.
-    applied = np.where(code > 0, wave["diff"] * 1e3, np.nan)
-    if np.all(np.isnan(applied)):
-        raise InputError(f"{folder / 'calibration_wave.txt'} holds no trial code")
-
+    # Decisions are made at tenths of a millivolt, so the margin is drawn at
+    # each capture, with the band in which the comparator can't decide.
     figure, axes = new_figure()
-    axes[0].plot(us, applied, color="C0")
-    axes[0].set_ylabel("replica difference (mV)")
+    axes[0].axhspan(-band[0] * 1e3, band[0] * 1e3, color="0.85", label="undecided band")
+    axes[0].axhline(0, color="0.4", linewidth=0.6)
+    axes[0].plot(np.arange(1, len(time) + 1)[passed], margin[passed] * 1e3, "o", color="C2", label="read pass")
+    axes[0].plot(np.arange(1, len(time) + 1)[~passed], margin[~passed] * 1e3, "s", color="C3", mfc="none",
+                 label="read fail")
+    axes[0].set_xlabel("capture (steps 1 to 6, then verify)")
+    axes[0].set_ylabel("margin at the comparator (mV)")
+    axes[0].set_yscale("symlog", linthresh=1)
+    axes[0].legend(fontsize=6)
     axes[1].step(us, code, where="post", color="C1")
+    for capture in time * 1e6:
+        axes[1].axvline(capture, color="0.6", linewidth=0.5, linestyle=":")
+    axes[1].set_xlabel("time (us)")
     axes[1].set_ylabel("trial code")
     axes[1].set_ylim(-2, 2 ** BITS + 1)
-    for axis in axes:
-        axis.set_xlabel("time (us)")
-        axis.set_xlim(us[0], us[-1])
-    return finish(figure, axes, f"Calibration at {corner}, replica difference while a trial code is applied",
+    axes[1].set_xlim(us[0], us[-1])
+    return finish(figure, axes, f"Calibration at {corner}, margin and decision at each capture, and the trial code",
                   f"cal bench, corner {corner}, {kind}")
 
 

@@ -123,3 +123,30 @@ def test_ron_groups_by_temperature(tmp_path):
     assert list(ib) == [0.5, 1.0]
     assert list(transistor) == [27.5, 28.0]
     assert list(model) == [26.5, 26.0]
+
+
+# ---------------------------------------------------------------------------
+# Captures of the calibration
+# ---------------------------------------------------------------------------
+
+def test_captures_keep_their_order_and_sign(tmp_path):
+    path = tmp_path / "captures.txt"
+    path.write_text("time margin_v answer_v band_v\n1.345e-6 -0.0021 0.01 0.0005\n2.045e-6 0.0003 1.19 0.0005\n")
+    time, margin, answer, band = plots.read_captures(path)
+    assert list(time) == [1.345e-6, 2.045e-6]
+    assert list(margin) == [-0.0021, 0.0003]
+    assert list(answer) == [0.01, 1.19]
+    assert band[0] == 0.0005
+
+
+@pytest.mark.parametrize("text", [
+    "1.345e-6 -0.0021 0.01 0.0005\n",                                  # no header
+    "time margin_v answer_v band_v\n1.345e-6 -0.0021 0.01\n",          # a column short
+    "time margin_v answer_v band_v\n1.345e-6 nope 0.01 0.0005\n",      # not a number
+    "time margin_v answer_v band_v\n",                                 # no capture
+])
+def test_garbled_captures_fail(tmp_path, text):
+    path = tmp_path / "captures.txt"
+    path.write_text(text)
+    with pytest.raises(plots.InputError):
+        plots.read_captures(path)
