@@ -162,6 +162,8 @@ def tables(root, run):
     out.append(list_table("The rows below are judged with a level moved from its nominal value.",
                           ["Row", "Limit", "Where", "Value"], body, [36, 16, 30, 18]))
 
+    out.append(power_table(root / "dicke_switch/spec/cal", run))
+
     body = []
     for cell in DRAWN:
         cell_rows = spec_rows(f"signoff/{cell}.toml")
@@ -213,6 +215,29 @@ def tables(root, run):
                           f"{int(flow['density_markers'])} density markers of the flow's deck, which gate nothing.",
                           ["Corner", "Setup slack (ns)", "Hold slack (ns)"], body, [30, 35, 35]))
     return "\n".join(out)
+
+
+def power_table(folder, run):
+    """Supply power against the held code of the cal bench at tt, nominal and every mismatch sample."""
+    runs = [Path(folder) / "tt"] + sorted(Path(folder).glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    body, powers = [], []
+    for path in runs:
+        found = bench_values(path / "run.log")
+        for name in ("code", "power_mw", "cal_fail"):
+            if name not in found:
+                raise TableError(f"{path / 'run.log'} gives no {name}")
+        where = "nominal" if path.name == "tt" else "sample " + path.name.split("_")[-1]
+        body.append([where, number(found["code"]), number(found["cal_fail"]), f"{found['power_mw']:.2f}"])
+        if path.name != "tt":
+            powers.append(found["power_mw"])
+    if len(powers) < 2:
+        raise TableError(f"{folder} holds fewer than two mismatch samples at tt")
+    mean = sum(powers) / len(powers)
+    sigma = (sum((power - mean) ** 2 for power in powers) / (len(powers) - 1)) ** 0.5
+    return list_table(f"The cal bench at tt gave the held codes and supply power below after calibration, from "
+                      f"{run}. Over the {len(powers)} mismatch samples the power is {mean:.2f} mW on average with "
+                      f"a sample standard deviation of {sigma:.2f} mW.",
+                      ["Part", "Held code", "cal_fail", "Supply power (mW)"], body, [25, 25, 25, 25])
 
 
 def bench_logs(path):
