@@ -22,7 +22,8 @@ module sar_cal (
   output logic [5:0] dac_code,
   output logic [5:0] code,
   output logic       cal_done,
-  output logic       cal_fail);
+  output logic       cal_fail,
+  output logic       cal_top);
 
   localparam logic [5:0] SETTLE_CODE = 6'd32;
   localparam logic [5:0] FAIL_CODE   = 6'd63;
@@ -30,6 +31,13 @@ module sar_cal (
   localparam int         STEP_LAST   = 6;    // seven cycles a step
   localparam int         VERIFY_STEP = 6;    // seventh step
   localparam int         ARM_LAST    = 3;    // four cycles from arming to cal_done
+
+  // The verify takes the last failing code plus GUARD, so that the marginal
+  // code is never decided twice. The comparator's resolution at the capture
+  // (0.215 mV) and three times its noise (3 x 46.9 uV) need 2.4 steps of
+  // 0.15 mV, and the last failing code lies up to one step below the
+  // threshold, so GUARD is 1 + 3.
+  localparam int         GUARD       = 4;
 
   typedef enum logic [1:0] {SETTLE, SEARCH, ARMED, DONE} state_t;
 
@@ -45,13 +53,16 @@ module sar_cal (
   logic [5:0] trial;
   logic [5:0] failing;
   logic [5:0] failing_next;
+  logic [6:0] guarded;
+  logic       top_next;
+  logic       top;
   logic       replica_on;
   logic       compare_on;
   logic       armed;
   logic [5:0] code_held;
-  logic [5:0] dac_held;
   logic       done_held;
   logic       fail_held;
+  logic       top_held;
 
   // ---------------------------------------------------------------------------
   // Synchronisers
@@ -75,6 +86,11 @@ module sar_cal (
   // powered at code 32 from edge 2, the edge that releases run_n.
   assign failing_next = cmp_pass ? failing : trial;
 
+  // Code 63 is held with no verify where no code passed (F = 63) or where the
+  // guarded code would pass code 63.
+  assign guarded  = {1'b0, failing_next} + 7'(GUARD);
+  assign top_next = guarded > 7'(FAIL_CODE);
+
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       state      <= SETTLE;
@@ -85,10 +101,11 @@ module sar_cal (
       replica_on <= 1'b1;
       compare_on <= 1'b0;
       armed      <= 1'b0;
+      top        <= 1'b0;
       code_held  <= '0;
-      dac_held   <= '0;
       done_held  <= 1'b0;
       fail_held  <= 1'b0;
+      top_held   <= 1'b0;
     end else begin
       cycle <= cycle + 3'd1;
 
@@ -115,21 +132,25 @@ module sar_cal (
               replica_on <= 1'b0;
               trial      <= '0;
               armed      <= 1'b1;
-              if (failing == FAIL_CODE) begin
+              if (top) begin
                 code_held <= FAIL_CODE;
+                top_held  <= 1'b1;
               end else if (cmp_pass) begin
-                code_held <= failing + 6'd1;
+                code_held <= trial;
               end else begin
                 code_held <= FAIL_CODE;
                 fail_held <= 1'b1;
               end
             end else begin
               failing <= failing_next;
-              if (step == VERIFY_STEP - 1)
-                // F = 63 means that no code passed, and 63 is applied again
-                trial <= (failing_next == FAIL_CODE) ? FAIL_CODE : failing_next + 6'd1;
-              else
+              if (step == VERIFY_STEP - 1) begin
+                // Without a verify the seventh step applies code 63, and its
+                // answer is not used.
+                top   <= top_next;
+                trial <= top_next ? FAIL_CODE : guarded[5:0];
+              end else begin
                 trial <= failing_next + (6'd16 >> step);
+              end
             end
           end
         end
@@ -137,7 +158,6 @@ module sar_cal (
         ARMED:
           if (cycle == ARM_LAST) begin
             state     <= DONE;
-            dac_held  <= code_held;
             done_held <= 1'b1;
           end
 
@@ -160,9 +180,10 @@ module sar_cal (
   assign rep_en   = replica_on & live;
   assign cmp_en   = compare_on & live;
   assign code     = code_held & {6{live}};
-  assign dac_code = dac_held  & {6{live}};
+  assign dac_code = code_held & {6{live}};
   assign cal_done = done_held & live;
   assign cal_fail = fail_held & live;
+  assign cal_top  = top_held  & done_held & live;
 
   // enables follow sel through gates once armed
   assign en_a = armed & live &  sel;

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt dicke_switch common throw_a throw_b clk rst_n sel iref vref
-+ cal_done cal_fail code0 code1 code2 code3 code4 code5 vdd vdrive vss
++ cal_done cal_fail cal_top code0 code1 code2 code3 code4 code5 vdd vdrive vss
 
 * ---------------------------------------------------------------------------
 * RF path
@@ -50,7 +50,7 @@ XBIcmp  cmp_l     cmp_out   vdd vss sg13g2_buf_1
 XLOGIC  clk_l rst_n_l sel_l cmp_l
 +       rcode0_l rcode1_l rcode2_l rcode3_l rcode4_l rcode5_l rep_en_l cmp_en_l en_a_l en_b_l
 +       dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l code0_l code1_l code2_l code3_l code4_l code5_l
-+       cal_done_l cal_fail_l vdd vss sar_cal
++       cal_done_l cal_fail_l cal_top_l vdd vss sar_cal
 
 * to the replica, comparator and bias
 XBr0    rcode0_b  rcode0_l  vdd vss sg13g2_buf_1
@@ -81,6 +81,7 @@ XBo4    code4     code4_l   vdd vss sg13g2_buf_2
 XBo5    code5     code5_l   vdd vss sg13g2_buf_2
 XBodn   cal_done  cal_done_l vdd vss sg13g2_buf_2
 XBofl   cal_fail  cal_fail_l vdd vss sg13g2_buf_2
+XBotp   cal_top   cal_top_l  vdd vss sg13g2_buf_2
 
 * control wiring
 XCWen   en_a_b    vss     cparasitic   c=15f              $ enables run to both DACs

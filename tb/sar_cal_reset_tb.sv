@@ -23,8 +23,9 @@ module sar_cal_reset_tb;
   logic [5:0] code;
   logic       cal_done;
   logic       cal_fail;
+  logic       cal_top;
 
-  logic [25:0] outputs;
+  logic [26:0] outputs;
 
   int    unknown_outputs = 0;
   int    samples = 0;
@@ -34,7 +35,7 @@ module sar_cal_reset_tb;
 
   sar_cal dut (.*);
 
-  assign outputs = {rep_code, rep_en, cmp_en, en_a, en_b, dac_code, code, cal_done, cal_fail};
+  assign outputs = {rep_code, rep_en, cmp_en, en_a, en_b, dac_code, code, cal_done, cal_fail, cal_top};
 
   // clock, started by the sequence below
   initial begin

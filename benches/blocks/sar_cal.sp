@@ -28,7 +28,7 @@ Rcmp    cmp_src  cmp      1k
 Xdut    clk rst_n sel cmp
 + rep0 rep1 rep2 rep3 rep4 rep5 rep_en cmp_en en_a en_b
 + dac0 dac1 dac2 dac3 dac4 dac5 code0 code1 code2 code3 code4 code5
-+ cal_done cal_fail vdd 0 sar_cal
++ cal_done cal_fail cal_top vdd 0 sar_cal
 
 * kit buffers, each loaded as a level shifter input
 Xb0     b_rep0      rep0      vdd 0 sg13g2_buf_1
@@ -55,6 +55,7 @@ Xb20    b_code4     code4     vdd 0 sg13g2_buf_1
 Xb21    b_code5     code5     vdd 0 sg13g2_buf_1
 Xb22    b_cal_done  cal_done  vdd 0 sg13g2_buf_1
 Xb23    b_cal_fail  cal_fail  vdd 0 sg13g2_buf_1
+Xb24    b_cal_top   cal_top   vdd 0 sg13g2_buf_1
 
 Cl0     b_rep0      0   5f
 Cl1     b_rep1      0   5f
@@ -80,10 +81,11 @@ Cl20    b_code4     0   5f
 Cl21    b_code5     0   5f
 Cl22    b_cal_done  0   5f
 Cl23    b_cal_fail  0   5f
+Cl24    b_cal_top   0   5f
 
 .control
 set num_threads=1
-save vdd clk rst_n b_cal_done b_code0 b_code1 b_code2 b_code3 b_code4 b_code5
+save vdd clk rst_n b_cal_done b_cal_fail b_cal_top b_code0 b_code1 b_code2 b_code3 b_code4 b_code5
 tran 1n 6.4u
 
 * cycles counts the rising clk edges after the release of rst_n, up to and
@@ -94,16 +96,22 @@ meas tran t_first when v(clk)=$&half rise=1 td=$&t_release
 meas tran t_done when v(b_cal_done)=$&half rise=1
 let cycles = floor((t_done - t_first)/100n) + 1
 
-* code held after cal_done
+* code and flags held after cal_done
 meas tran v_code0 find v(b_code0) at=6.3u
 meas tran v_code1 find v(b_code1) at=6.3u
 meas tran v_code2 find v(b_code2) at=6.3u
 meas tran v_code3 find v(b_code3) at=6.3u
 meas tran v_code4 find v(b_code4) at=6.3u
 meas tran v_code5 find v(b_code5) at=6.3u
+meas tran v_fail  find v(b_cal_fail) at=6.3u
+meas tran v_top   find v(b_cal_top) at=6.3u
 let code_found = (v_code0 gt half) + 2*(v_code1 gt half) + 4*(v_code2 gt half)
 + + 8*(v_code3 gt half) + 16*(v_code4 gt half) + 32*(v_code5 gt half)
 
 echo "cycles = $&cycles"
+let fail_found = v_fail gt half
+let top_found  = v_top gt half
 echo "code_found = $&code_found"
+echo "cal_fail = $&fail_found"
+echo "cal_top = $&top_found"
 .endc

@@ -26,12 +26,13 @@ Rvref    vref_s    vref     100
 Iiref    0         iref     10u
 Riref    iref      0        10meg
 
-Xdut     common throw_a throw_b clk rst_n sel iref vref cal_done cal_fail
+Xdut     common throw_a throw_b clk rst_n sel iref vref cal_done cal_fail cal_top
 +        code0 code1 code2 code3 code4 code5 vdd vdrive 0 dicke_switch
 
 * next stage on every logic output
 XLdone   ld_done  cal_done vdd 0 sg13g2_inv_1
 XLfail   ld_fail  cal_fail vdd 0 sg13g2_inv_1
+XLtop    ld_top   cal_top  vdd 0 sg13g2_inv_1
 XLc0     ld_c0    code0    vdd 0 sg13g2_inv_1
 XLc1     ld_c1    code1    vdd 0 sg13g2_inv_1
 XLc2     ld_c2    code2    vdd 0 sg13g2_inv_1
