@@ -7,7 +7,8 @@
 // Edge n is the n-th rising clk edge after rst_n is released. The reset
 // synchroniser releases the sequencer after edge 2, the settle cycles end at
 // edge 6, step k (k = 1 to 7) runs from edge 7k - 1 to edge 7k + 6, the verify
-// is taken at edge 55, and cal_done is high from edge 59 on.
+// is taken at edge 55, code and dac_code carry the held code from edge 55 on,
+// and cal_done is high from edge 59 on.
 
 module sar_cal (
   input  logic       clk,
@@ -32,11 +33,9 @@ module sar_cal (
   localparam int         VERIFY_STEP = 6;    // seventh step
   localparam int         ARM_LAST    = 3;    // four cycles from arming to cal_done
 
-  // The verify takes the last failing code plus GUARD, so that the marginal
-  // code is never decided twice. The comparator's resolution at the capture
-  // (0.215 mV) and three times its noise (3 x 46.9 uV) need 2.4 steps of
-  // 0.15 mV, and the last failing code lies up to one step below the
-  // threshold, so GUARD is 1 + 3.
+  // The verify takes the last failing code plus GUARD, which is never the
+  // marginal code. A pass is sure above 0.215 mV + 3 x 46.9 uV, 2.4 steps of
+  // 0.15 mV, and F lies up to one step below the threshold, so 1 + 3.
   localparam int         GUARD       = 4;
 
   typedef enum logic [1:0] {SETTLE, SEARCH, ARMED, DONE} state_t;
