@@ -18,7 +18,7 @@ Rtb      throw_b   0        50
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(vdd) v(vref) v(cal_done) v(cal_fail) v(cal_top) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 save v(xdut.cmp_p) v(xdut.cmp_m) v(xdut.cmp_out) v(vdd_s) v(vdrive_s) vvdd#branch vvdrive#branch
 save v(xdut.rcode0_b) v(xdut.rcode1_b) v(xdut.rcode2_b) v(xdut.rcode3_b) v(xdut.rcode4_b) v(xdut.rcode5_b)
 tran 1n 6.6u 0 2n
@@ -32,6 +32,7 @@ let pdrv  = -v(vdrive_s)*i(vvdrive)
 meas tran t_done      when v(cal_done)=$&half rise=1
 meas tran done_level  find v(cal_done) at=6.6u
 meas tran fail_level  find v(cal_fail) at=6.6u
+meas tran top_level   find v(cal_top) at=6.6u
 meas tran bit0        find v(code0) at=6.6u
 meas tran bit1        find v(code1) at=6.6u
 meas tran bit2        find v(code2) at=6.6u
@@ -45,12 +46,13 @@ meas tran p_drive     avg pdrv from=6.4u to=6.6u
 
 * Every decision must agree with the replica outside the band in which the
 * comparator can't decide at the capture: its resolution there plus three
-* times its input noise (comparator bench). A comparator that never leaves
+* times its input noise, 0.215 mV + 3 x 46.9 uV at the worst corners of the
+* comparator bench. A comparator that never leaves
 * its parked fail state ends at code 63 without cal_fail, and only this check
 * tells it from a real result. Margin and answer at each capture go to
 * captures.txt for the datasheet.
 let margin = v(xdut.cmp_p) - v(xdut.cmp_m)
-let band   = BAND_PLACEHOLDER
+let band   = 0.36m
 let decision_errors = 0
 echo "time margin_v answer_v band_v" > captures.txt
 foreach capture 1.345e-6 2.045e-6 2.745e-6 3.445e-6 4.145e-6 4.845e-6 5.545e-6
@@ -62,6 +64,7 @@ foreach capture 1.345e-6 2.045e-6 2.745e-6 3.445e-6 4.145e-6 4.845e-6 5.545e-6
 end
 
 let fail     = fail_level gt half
+let top      = top_level gt half
 let done     = done_level gt half
 let code     = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half) + 32*(bit5 gt half)
 let cycles   = ceil((t_done - 320n)/100n)
@@ -70,6 +73,7 @@ let first_diff_mv  = first_diff*1e3
 let verify_diff_mv = verify_diff*1e3
 echo "code = $&code"
 echo "cal_fail = $&fail"
+echo "cal_top = $&top"
 echo "first_diff_mv = $&first_diff_mv"
 echo "verify_diff_mv = $&verify_diff_mv"
 echo "power_mw = $&power_mw"

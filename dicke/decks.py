@@ -102,7 +102,7 @@ def static_params(code, selected, replica_code=0, replica_on=0):
     """.param values of the static logic: the held code on the side that selected turns on."""
     en_a, en_b = (0, 1) if selected == "a" else (1, 0)
     return (f"st_code={code} st_rcode={replica_code} st_rep_en={replica_on} st_cmp_en={replica_on} "
-            f"st_en_a={en_a} st_en_b={en_b} st_done=1 st_fail=0")
+            f"st_en_a={en_a} st_en_b={en_b} st_done=1 st_fail=0 st_top=0")
 
 
 VECTORS = " ".join(f"s_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3))
@@ -206,7 +206,7 @@ end
 def replica_walk(setting, code, check, sources="Rcom     common    0        50", after="", save=""):
     """The replica margins {code: volts} of a static walk from the held code, with the logic held static and
     the main DACs off as during the search; after runs in the same deck once the walk has ended."""
-    params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0"
+    params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0 st_top=0"
     body = WALK_BODY.format(sources=sources.strip() + "\n", save=save, held=code, last=calibration.LAST_CODE,
                             after=after)
     text = ngspice.run(deck(setting, f"replica walk at {setting.corner}", body, logic="static", params=params),
