@@ -61,6 +61,16 @@ $(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice spice/level_shifter.sp
 	signoff extract signoff/$*.toml $* --to $(BUILD)/merged/magic --out $(BUILD)/signoff/extract_$*
 	$(PYTHON) scripts/merge_extracted.py $(BUILD)/merged/magic/$*.spice $@
 
+# The DAC linearity and replica block benches simulate every finger with its
+# own mismatch draw, as the subcircuit CELL_units. Fingers can't be merged
+# within a unit, because the units of a bit share every terminal.
+UNITS := base_dac replica
+
+extracted: $(patsubst %,$(BUILD)/units/%.spice,$(UNITS))
+
+$(BUILD)/units/%.spice: $(BUILD)/merged/%.spice scripts/merge_extracted.py dicke/netlist.py | venv
+	$(PYTHON) scripts/merge_extracted.py --fingers $*_units $(BUILD)/merged/magic/$*.spice $@
+
 # ---------------------------------------------------------------------------
 # Verilog-A shunt model
 # ---------------------------------------------------------------------------

@@ -41,11 +41,16 @@ PITCH      = 6.20              # unit column pitch
 UNITS      = 63
 DUMMY_LEFT = 2
 DUMMY_RIGHT = 2                # the spare slot of the bit 0 pair, and one more
-SEL_LIFT   = 2.40              # extra height of a steering row for its six tracks
-X_LIFT     = 1.50              # cascode row: vcg and the six x tracks, up under the source row
-C_LIFT     = 4.10              # base row: six steering and six c tracks, up under vcg
+X_LIFT     = 4.10              # cascode row: six vcg and six x tracks, up under the source row
+C_LIFT     = 1.50              # base row: the steering track and six c tracks, up under the cascodes
+DUMP_LIFT  = 0.0               # dump row: its one steering track
 STUB       = 1.00              # x and c stubs, clear of the gate stubs and the jumper
 MIN_RUN    = 0.50              # a WIRE this long meets the 0.144 um2 metal area
+
+# Metal1 1 mA/um: the base line, the dump line to vss and the vdrive plate
+# each carry the full scale of 2.6 mA along the array.
+LINE       = 2.70              # base and vss lines
+PLATE      = 3.00              # vdrive plate over the source row and the taps
 
 
 def um(value):
@@ -206,7 +211,7 @@ ROWS = [  # name, length, lift
     ("src",  0.62, 0.0),
     ("cas",  0.40, X_LIFT),
     ("base", 0.40, C_LIFT),
-    ("dump", 0.40, SEL_LIFT),
+    ("dump", 0.40, DUMP_LIFT),
 ]
 
 
@@ -218,7 +223,7 @@ def row_heights():
     below = BAR_SPACE + BAR                        # Activ bottom to its drain bar bottom
     lift = {name: value for name, _, value in ROWS}
     dump = 0.0
-    base = dump + span + lift["dump"] + BAR_SPACE + below
+    base = dump + span + lift["dump"] + BAR_SPACE + below + LINE - BAR
     cas = base + span - BAR + lift["base"] + below
     src = cas + span - BAR + lift["cas"] + below
     return {"dump": dump, "base": base, "cas": cas, "src": src}
@@ -278,8 +283,8 @@ def draw_array(canvas):
         canvas.via("Via1", jumper_x, (upper[0] + upper[1]) / 2, "Metal1", "Metal2")
         canvas.via("Via1", jumper_x, (lower[0] + lower[1]) / 2, "Metal1", "Metal2")
 
-        # x and c bars down to their bit's tracks
-        for name, level in (("cas", 1 + bit), ("base", 6 + bit)):
+        # x and c bars to their bit's tracks
+        for name, level in (("cas", 6 + bit), ("base", 1 + bit)):
             device = devices[name]
             sx, sy = x + STUB, sum(device.source_bar) / 2
             ty = device.strap[1] + BAR_SPACE + 0.07 + level * TRACK
@@ -297,11 +302,11 @@ def draw_array(canvas):
             if name == "src":
                 net, level = "vbp", 0
             elif name == "cas":
-                net, level = "vcg", 0
+                net, level = f"vcg{bit}", bit
             elif name == "base":
-                net, level = f"sel{bit}b", bit
+                net, level = "steer_hb", 0
             else:
-                net, level = f"sel{bit}", bit
+                net, level = "steer_h", 0
             ty = device.strap[1] + BAR_SPACE + 0.07 + level * TRACK
             tracks[net] = ty
             canvas.via("Via1", gx, gy, "Metal1", "Metal2")
@@ -315,8 +320,10 @@ def draw_array(canvas):
     unit_right = last_unit * PITCH + width
     src = units[0][2]["src"]
     canvas.shape("Metal1", left, src.source_bar[0], right, src.source_bar[1])
-    base_bar = units[0][2]["base"].drain_bar
-    vss_bar = units[0][2]["dump"].drain_bar
+    base_top = units[0][2]["base"].drain_bar[1]
+    vss_top = units[0][2]["dump"].drain_bar[1]
+    base_bar = (base_top - LINE, base_top)
+    vss_bar = (vss_top - LINE, vss_top)
     canvas.shape("Metal1", unit_left, base_bar[0], unit_right, base_bar[1])
     canvas.shape("Metal1", unit_left, vss_bar[0], unit_right, vss_bar[1])
 
@@ -333,7 +340,7 @@ def draw_array(canvas):
     for column in range(len(columns)):
         x = column * PITCH + 1.0
         canvas.pcell("ntap1", {"w": "3u", "l": "1u"}, x, tap_y)
-    canvas.shape("Metal1", left, src.source_bar[0], right, tap_y + 0.6)
+    canvas.shape("Metal1", left, src.source_bar[0], right, src.source_bar[0] + PLATE)
 
     # well and thick oxide over the whole array
     bottom = vss_bar[0] - 0.62
@@ -347,12 +354,12 @@ def draw_array(canvas):
 
 
 # ---------------------------------------------------------------------------
-# Device rows with tracks: level shifters, cascode gate switch, pull-down
+# Device rows with tracks: level shifters, cascode gate switches, pull-down
 # ---------------------------------------------------------------------------
 
 # Shared tracks run the whole row. Local tracks are ordered per block.
-SHARED = ["vss", "vdd", "vdrive"]
-LOCAL = ["in", "inb", "a", "b", "x", "out", "outb", "vcg", "vbc", "base"]
+SHARED = ["vss", "vdd", "vdrive", "vbc", "en_h"]
+LOCAL = ["in", "inb", "a", "b", "x", "out", "outb", "mid", "vcg", "base"]
 DEVICE_GAP = 1.0
 GROUP_GAP  = 3.0
 
@@ -374,12 +381,27 @@ SHIFTER = [
     ("obp", "pmosHV", 4.0,  0.4,  2, "outb", "x",   "vdrive", "hv_p"),
 ]
 
-# the enable shifter also holds the cascode gate switch and the pull-down
+# the enable shifter drives en_h along the row and holds the pull-down
+ENABLE = [device[:5] + tuple("en_h" if net == "out" else net for net in device[5:8]) + device[8:]
+          for device in SHIFTER]
 ENABLE_EXTRA = [
-    ("cgp", "nmosHV", 4.0,  0.45, 2, "vcg",  "out",  "vbc",   "hv_n"),
     ("pd",  "nmosHV", 10.0, 0.45, 4, "base", "outb", "vss",   "hv_n"),
-    ("cgu", "pmosHV", 2.0,  0.4,  1, "vcg",  "out",  "vdrive", "hv_p"),
 ]
+
+# each code shifter holds its bit's cascode gate switch: vbc through two
+# NMOS in series while en_h and sel are high, vdrive through either PMOS
+SWITCH_NMOS = {5: (4.0, 2), 4: (2.0, 1), 3: (1.0, 1), 2: (0.5, 1), 1: (0.5, 1), 0: (0.5, 1)}
+SWITCH_PMOS = {5: 1.0, 4: 0.5, 3: 0.3, 2: 0.3, 1: 0.3, 0: 0.3}
+
+
+def switch(bit):
+    w, ng = SWITCH_NMOS[bit]
+    return [
+        ("cgn", "nmosHV", w,                 0.45, ng, "mid", "en_h", "vbc",    "hv_n"),
+        ("cgs", "nmosHV", w,                 0.45, ng, "vcg", "out",  "mid",    "hv_n"),
+        ("cgu", "pmosHV", SWITCH_PMOS[bit],  0.4,  1,  "vcg", "en_h", "vdrive", "hv_p"),
+        ("cgv", "pmosHV", SWITCH_PMOS[bit],  0.4,  1,  "vcg", "out",  "vdrive", "hv_p"),
+    ]
 
 TAPS = {"core_p": ("ntap1", "vdd"), "core_n": ("ptap1", "vss"), "hv_n": ("ptap1", "vss"), "hv_p": ("ntap1", "vdrive")}
 
@@ -512,12 +534,14 @@ def main(path):
     # level shifter row under the array
     row_y = array["bottom"] - 16.0
     track_base = 4.10
-    blocks = [("en", "en", SHIFTER + ENABLE_EXTRA)] + [(f"d{k}", f"sel{k}", SHIFTER) for k in range(6)]
+    blocks = [("en", {"in": "en", "outb": "en_hb"}, ENABLE + ENABLE_EXTRA)]
+    blocks += [(f"d{k}", {"in": f"d{k}", "out": f"sel{k}", "outb": f"sel{k}b", "vcg": f"vcg{k}", "mid": f"vcgm{k}"},
+                SHIFTER + switch(k)) for k in range(6)]
+    blocks += [("steer", {"in": "steer", "out": "steer_h", "outb": "steer_hb"}, SHIFTER)]
     x = 0.0
     links = []
     row_left = x
-    for port, out, devices in blocks:
-        names = {"in": port, "out": out, "outb": out + "b"} if port != "en" else {"in": "en", "out": "en_h", "outb": "en_hb"}
+    for port, names, devices in blocks:
         shifted = OffsetCanvas(canvas, 0.0, row_y)
         left = x
         x, spans = draw_block(shifted, devices, names, x, track_base)
@@ -531,13 +555,15 @@ def main(path):
         ty = track_y(net, track_base) + row_y
         canvas.shape("Metal3", row_left - 1.0, ty - WIRE / 2, row_right, ty + WIRE / 2)
     canvas.label("Metal3", "vdd", row_left, track_y("vdd", track_base) + row_y)
-
-    # array tracks reach over the whole row
-    span_right = max(array["right"], row_right)
-    for net, ty in tracks.items():
-        canvas.shape("Metal3", array["right"], ty - WIRE / 2, span_right, ty + WIRE / 2)
+    canvas.label("Metal3", "vbc", row_left, track_y("vbc", track_base) + row_y)
 
     # each block's outputs up to the array, its input and bias ports labelled
+    reach = {}
+
+    def up(xm, net, ty):
+        reach[net] = max(reach.get(net, xm), xm)
+        connect(canvas, xm, ty, tracks[net])
+
     for port, left, right, spans in links:
         def extend(net, xm):
             low, high, ty = spans[net]
@@ -547,18 +573,18 @@ def main(path):
         low, high, ty = spans[port]
         canvas.label("Metal3", port, low, ty)
         if port == "en":
-            xm = column_slot(left + 2.0, first_unit)
-            connect(canvas, xm, extend("vcg", xm), tracks["vcg"])
-            xm = column_slot(xm + 1.0, first_unit)
+            xm = column_slot(left + 3.0, first_unit)
             connect(canvas, xm, extend("base", xm), sum(array["base_bar"]) / 2, bar=True)
-            low, high, ty = spans["vbc"]
-            canvas.label("Metal3", "vbc", low, ty)
-            continue
-        bit = int(port[1])
-        xm = left + 3.0
-        connect(canvas, xm, extend(f"sel{bit}", xm), tracks[f"sel{bit}"])
-        xm = left + 4.0
-        connect(canvas, xm, extend(f"sel{bit}b", xm), tracks[f"sel{bit}b"])
+        elif port == "steer":
+            up(left + 3.0, "steer_h", extend("steer_h", left + 3.0))
+            up(left + 4.0, "steer_hb", extend("steer_hb", left + 4.0))
+        else:
+            up(left + 3.0, f"vcg{port[1]}", extend(f"vcg{port[1]}", left + 3.0))
+
+    # array tracks on to the blocks right of the array
+    for net, xm in reach.items():
+        if xm > array["right"]:
+            canvas.shape("Metal3", array["right"], tracks[net] - WIRE / 2, xm + WIRE / 2, tracks[net] + WIRE / 2)
 
     # supplies: four links each from the row's shared tracks to the array
     vdrive_y = array["tap_plate"]

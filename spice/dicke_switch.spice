@@ -21,8 +21,8 @@ XSH     node_a base_a coll_a node_b base_b coll_b vss shunt_pair
 * Base drive
 * ---------------------------------------------------------------------------
 
-XDACa   line_a dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b en_a_b vbp vbc vdd vdrive vss base_dac
-XDACb   line_b dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b en_b_b vbp vbc vdd vdrive vss base_dac
+XDACa   line_a dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b en_a_b steer_b vbp vbc vdd vdrive vss base_dac
+XDACb   line_b dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b en_b_b steer_b vbp vbc vdd vdrive vss base_dac
 
 XCWla   line_a  vss     cparasitic   c=20f                $ base line, DAC to feed inductor
 XCWlb   line_b  vss     cparasitic   c=20f
@@ -71,6 +71,7 @@ XBd4    dac4_b    dac4_l    vdd vss sg13g2_buf_2
 XBd5    dac5_b    dac5_l    vdd vss sg13g2_buf_2
 XBena   en_a_b    en_a_l    vdd vss sg13g2_buf_2
 XBenb   en_b_b    en_b_l    vdd vss sg13g2_buf_2
+XBst    steer_b   cal_done_l  vdd vss sg13g2_buf_2          $ two DACs of level shifters
 
 * IP outputs
 XBo0    code0     code0_l   vdd vss sg13g2_buf_2

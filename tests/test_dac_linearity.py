@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tests/test_dac_linearity.py   DNL and INL of the linearity deck, known DACs
+# tests/test_dac_linearity.py   DNL and INL of the linearity decks, known DACs
 # ---------------------------------------------------------------------------
 
 import re
@@ -9,26 +9,28 @@ from pathlib import Path
 
 import pytest
 
-DECK = Path(__file__).resolve().parents[1] / "benches/blocks/dac_linearity.sp"
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches/lib/dac_linearity.spice"
+DECKS = (ROOT / "benches/blocks/dac_linearity.sp", ROOT / "benches/blocks/dac_units.sp")
 FIGURES = ("dnl_max_lsb", "inl_max_lsb", "full_scale_ma")
 
 
 def control_section():
-    text = DECK.read_text()
+    text = FIXTURE.read_text()
     match = re.search(r"(?ms)^\.control\b.*?^\.endc\b", text)
-    assert match, "the deck has no .control section"
+    assert match, "the fixture has no .control section"
     return match.group(0)
 
 
 def code_sources():
-    """The deck's own bit levels and bit sources."""
-    lines = [line for line in DECK.read_text().splitlines() if re.match(r"(Vb[0-5]|Bd[0-5])\s", line)]
-    assert len(lines) == 12, "the deck lacks a bit level or a bit source"
+    """The fixture's own bit levels and bit sources."""
+    lines = [line for line in FIXTURE.read_text().splitlines() if re.match(r"(Vb[0-5]|Bd[0-5])\s", line)]
+    assert len(lines) == 12, "the fixture lacks a bit level or a bit source"
     return lines
 
 
 def run(tmp_path, current, feed="Xfeed   dac_out base  rf_inductor"):
-    """The deck's own code sources and measurement on a stand-in DAC whose
+    """The fixture's own code sources and measurement on a stand-in DAC whose
     output current is the expression current of the code bits b0 to b5."""
     for bit in range(6):
         current = current.replace(f"b{bit}", f"(v(d{bit}_src)/1.2)")
@@ -76,7 +78,7 @@ def test_code0_current_is_carried_into_every_code(tmp_path):
     code, figures = run(tmp_path, "5u + 40u*(b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5)")
     assert code == 0
     assert figures["dnl_max_lsb"] == pytest.approx(0, abs=1e-6)
-    assert figures["code0_ua"] == pytest.approx(5, rel=1e-6)
+    assert figures["zero_code_ua"] == pytest.approx(5, rel=1e-6)
     assert figures["lsb_ua"] == pytest.approx(40, rel=1e-6)
     assert figures["full_scale_ma"] == pytest.approx(2.525, rel=1e-6)
 
@@ -114,3 +116,12 @@ def test_missing_feed_inductor_fails(tmp_path):
                         feed="Rfeed   dac_out base  1")
     assert code != 0
     assert not set(FIGURES) & set(figures)
+
+
+def test_both_decks_use_the_fixture_with_steer_to_the_base():
+    for deck in DECKS:
+        text = deck.read_text()
+        assert ".include ../lib/dac_linearity.spice" in text.splitlines()
+        dac = [line.split() for line in text.splitlines() if line.startswith("Xdac")]
+        assert len(dac) == 1 and dac[0][8:10] == ["en", "steer"]
+    assert re.search(r"(?m)^Vst\s+st_src\s+0\s+dc\s+\{vdd\}", FIXTURE.read_text())

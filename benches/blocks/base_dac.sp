@@ -20,6 +20,7 @@ Vd3     d3_src  0  dc {vdd}
 Vd4     d4_src  0  dc {vdd}
 Vd5     d5_src  0  dc {vdd}
 Ven     en_src  0  dc {vdd} pulse(0 {vdd} 100n 1n 1n 1000n 3000n)
+Vst     st_src  0  dc {vdd}                        $ units in use to the base, as after cal_done
 Vrep    rep_src 0  dc {vdd}
 XB0     d0      d0_src   vdd  0  sg13g2_buf_2
 XB1     d1      d1_src   vdd  0  sg13g2_buf_2
@@ -28,6 +29,7 @@ XB3     d3      d3_src   vdd  0  sg13g2_buf_2
 XB4     d4      d4_src   vdd  0  sg13g2_buf_2
 XB5     d5      d5_src   vdd  0  sg13g2_buf_2
 XBen    en      en_src   vdd  0  sg13g2_buf_2
+XBst    steer   st_src   vdd  0  sg13g2_buf_2
 XBrep   rep_en  rep_src  vdd  0  sg13g2_buf_2
 
 * ---------------------------------------------------------------------------
@@ -42,7 +44,9 @@ Rsrep   load_rep  sink_rep  8k
 * ---------------------------------------------------------------------------
 * DAC, feed inductor and shunt
 * ---------------------------------------------------------------------------
-Xdac    dac_out d0 d1 d2 d3 d4 d5 en vbp vbc vdd vdrive 0  base_dac
+* The DAC's own drive current is read apart from the bias branches.
+Vidac   vdrive  vdrive_dac  0
+Xdac    dac_out d0 d1 d2 d3 d4 d5 en steer vbp vbc vdd vdrive_dac 0  base_dac
 Xfeed   dac_out base_a  rf_inductor  l=300p q=15
 Xshunt  emit_a base_a coll_a emit_b base_b coll_b 0  shunt_pair
 Rea     emit_a  0  0.1
@@ -65,6 +69,7 @@ set vdd_value = $&vdd_now
 destroy
 setplot const
 let ibase_code = vector(64)
+let idac_code = vector(64)
 let k = 0
 while k < 64
   let b0 = $vdd_value*(k - 2*floor(k/2))
@@ -82,6 +87,7 @@ while k < 64
   alter ven dc = $vdd_value
   op
   let const.ibase_code[const.k] = i(l.xfeed.l1)
+  let const.idac_code[const.k] = i(vidac)
   destroy
   setplot const
   let k = k + 1
@@ -101,6 +107,9 @@ let code16_ua = ibase_code[16]*1e6
 let code32_ua = ibase_code[32]*1e6
 let code40_ua = ibase_code[40]*1e6
 let code48_ua = ibase_code[48]*1e6
+let drive_code0_ma = idac_code[0]*1e3
+let drive_code21_ma = idac_code[21]*1e3
+let drive_code63_ma = idac_code[63]*1e3
 echo "full_scale_ma = $&full_scale_ma"
 echo "lsb_ua = $&lsb_ua"
 echo "code0_ua = $&code0_ua"
@@ -109,6 +118,9 @@ echo "code16_ua = $&code16_ua"
 echo "code32_ua = $&code32_ua"
 echo "code40_ua = $&code40_ua"
 echo "code48_ua = $&code48_ua"
+echo "drive_code0_ma = $&drive_code0_ma"
+echo "drive_code21_ma = $&drive_code21_ma"
+echo "drive_code63_ma = $&drive_code63_ma"
 echo "dnl_worst_lsb = $&dnl_worst_lsb"
 echo "inl_worst_lsb = $&inl_worst_lsb"
 
