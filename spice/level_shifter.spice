@@ -22,7 +22,7 @@ XMpb   b     a     vdrive  vdrive  sg13_hv_pmos  w=0.5u  l=1u     ng=1  as=0.2p 
 XMdef  a     vss   vdrive  vdrive  sg13_hv_pmos  w=0.3u  l=30u    ng=1  as=0.12p  ad=0.12p  ps=1.4u   pd=1.4u   $ about 1 uA, only has to beat leakage
 
 * output drivers
-XMop   out   a     vdrive  vdrive  sg13_hv_pmos  w=4u    l=0.4u   ng=2  as=1.2p   ad=0.8p   ps=7.2u   pd=4.4u   $ drives 32 switch gates, about 0.2 pF
+XMop   out   a     vdrive  vdrive  sg13_hv_pmos  w=4u    l=0.4u   ng=2  as=1.2p   ad=0.8p   ps=7.2u   pd=4.4u   $ sized for 32 switch gates, about 0.2 pF; the steer shifter drives 63 and settles well inside a cycle
 XMon   out   a     vss     vss     sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.8p   ad=0.8p   ps=4.8u   pd=4.8u
 XMxp   x     a     vdrive  vdrive  sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.4p   ad=0.4p   ps=2.8u   pd=2.8u   $ predriver for outb
 XMxn   x     a     vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u  ng=1  as=0.2p   ad=0.2p   ps=1.8u   pd=1.8u

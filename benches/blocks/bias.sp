@@ -27,9 +27,9 @@ Vmrep   sink_rep  diode_rep  0
 XMdrep  diode_rep  diode_rep  vdd  vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=2  as=2.4p   ad=1.6p   ps=13u    pd=8u
 
 * both DACs on vbp and vbc: one on at code 63 into a base at 0.95 V, one off
-Xon     base_on  vdd vdd vdd vdd vdd vdd vdd  vbp vbc vdd vdrive 0  base_dac
+Xon     base_on  vdd vdd vdd vdd vdd vdd vdd vdd  vbp vbc vdd vdrive 0  base_dac
 Vbase   base_on  0  0.95
-Xoff    base_off vdd vdd vdd vdd vdd vdd 0    vbp vbc vdd vdrive 0  base_dac
+Xoff    base_off vdd vdd vdd vdd vdd vdd 0   vdd  vbp vbc vdd vdrive 0  base_dac
 Rboff   base_off 0  1k
 
 * current steps of 5 uA out of vbp at 200 ns and out of vbc at 700 ns

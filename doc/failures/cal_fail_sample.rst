@@ -46,9 +46,14 @@ and holds code 63.
 3. Fix
 ------
 
-Not made yet. A regenerative latch after the comparator's gain stage,
-strobed at the capture, would turn every answer into a full level, so that a
-code decided as passing is verified as passing. It changes the comparator
-and its offset row, and no row of the specification binds the calibration of
-a mismatch sample (cycles, decisions and code offset are held at the four
-corners), so it waits for a change of the comparator.
+A latch after the comparator would not help, because the two-flop
+synchroniser already regenerates whatever level the comparator gives at the
+capture. The sequencer no longer decides the marginal code twice: it
+verifies and holds the last failing code plus a guard of four codes, set
+from the comparator's resolution at the capture and its noise, and holds 63
+with cal_top where that would pass code 63 (doc/failures/verify_marginal_code.rst).
+With the guard the cal bench gave this sample code 36 and no cal_fail
+(`signoff sim signoff/dicke_switch.toml cal --corner tt --samples 8`, extracted
+core, with the base DAC and replica of that time). The rows
+calibration_not_flagged_typical and calibration_code_typical hold cal_fail and
+the held code over the eight tt samples.
