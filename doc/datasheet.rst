@@ -16,11 +16,13 @@ resonates its excess.
 
 Each side's base is fed through an inductor by a 6-bit cascoded PMOS
 current-steering DAC on the drive rail, with a pull-down that empties the
-base at turn-off. At start-up a successive-approximation search picks the
-lowest code at which a 1/5 replica of the shunt, held at a forced current,
-shows an on-resistance under vref / I_F (3.4 ohm), and applies that code to
-both DACs. The calibration then powers down and sel chooses the throw
-through gates only, with no clock. The shunt pair, the base DACs and the
+base at turn-off. At start-up a successive-approximation search finds the
+code at which a 1/5 replica of the shunt, held at a forced current, shows an
+on-resistance under vref / I_F (3.4 ohm), and holds a code a fixed guard
+above it for both DACs. Only the bits of the held code draw current, so the
+supply power follows the base drive that the part needs. The calibration
+then powers down and sel chooses the throw through gates only, with no
+clock. The shunt pair, the base DACs and the
 replica form the drawn core. The lines, inductors and DC blocks lie outside
 it.
 
@@ -99,14 +101,17 @@ passes RF to the common port.
    * - cal_fail
      - output
      - core
-     - the verify of the found code failed, and code 63 is held
+     - the verify of the guarded code failed, and code 63 is held
+   * - cal_top
+     - output
+     - core
+     - code 63 is held without a verify, because no code passed or the guarded code would pass 63
    * - code[5:0]
      - output
      - core
      - the held code, for test
 
-A search in which no code passes holds code 63 with cal_done and without
-cal_fail.
+cal_fail and cal_top are valid with cal_done, and never both high.
 
 4. Operating conditions
 -----------------------
@@ -137,13 +142,20 @@ The IP is specified over the conditions below.
      - 10
      -
    * - iref (uA)
-     -
+     - 9.8
      - 10
-     -
+     - 10.2
    * - vref above vss (mV)
      - 97
      - 100
      - 103
+
+The calibration threshold is vref / I_F, and I_F is mirrored from iref, so
+the tolerances of vref and iref add on the threshold, to within 5% of
+3.4 ohm. A higher threshold holds a lower code and a lower one a higher
+code, and the drift row, calibrated with vref 3% high at -20 C and held to
+85 C, covers the upper side of vref's tolerance. iref's own 2% was not
+simulated apart.
 
 The four corners of verification are tt (1.2 V, 3.3 V, 27 C), ss_cold (ss
 MOS, wcs HBT, resistors and capacitors, 1.08 V, 3.0 V, -20 C), ss_hot (the
@@ -169,7 +181,8 @@ with the extracted transistors. The rows of the calibration logic's flow
 
 The insertion loss, isolation and return loss rows are the worst over 125 to
 155 GHz of both states. Power is taken over the last 200 ns of the
-calibration transient, after cal_done. The function rows drive a 140 GHz
+calibration transient, after cal_done, and follows the held code, which the
+table of supply power against the held code gives for every tt sample. The function rows drive a 140 GHz
 burst into the unselected throw of the whole IP in a 0.18 ps transient after
 calibration. Because ngspice's VBIC transient reads a saturated shunt's Ron
 high, .sp isolation of the same held state and sample stands beside it
@@ -187,34 +200,43 @@ After rst_n is released, two cycles synchronise the reset and four let the
 bias, replica and comparator settle with the replica DACs at code 32. The
 search then tries one bit a step from the MSB, seven cycles a step, with the
 comparator parked in the fail state in the first cycle and captured at the
-end of the fifth. After six steps the code above the largest failing one is
-verified in a seventh step, and cal_done rises 59 cycles after the release.
-A failing verify asserts cal_fail and holds code 63, the largest base
-current. The plot below shows the replica difference at the comparator and
-the trial code of the cal bench at tt, from the same run.
+end of the fifth. After six steps the last failing code F is known, and the
+seventh step verifies F + 4. A passing verify holds F + 4, and a failing one
+asserts cal_fail and holds code 63, the largest base current. Where F + 4
+would pass code 63, or no code passed, the seventh step applies code 63 with
+no verify, and cal_top is asserted. cal_done rises 59 cycles after the
+release. The held code is applied to the selected side's DAC four cycles
+before cal_done with its bits steered to the dump, and cal_done steers them
+to the base.
+
+The guard keeps the verify out of the band in which the continuous-time
+comparator can't decide at the capture. Its block bench needs at most
+0.215 mV of margin for a pass at the capture (ss_hot) and none for a fail,
+and its input noise is at most 46.9 uV rms (ff_hot, an estimate from .noise
+over 10 kHz to 1 GHz, because ngspice's devices are silent in transient). A
+pass is sure above 0.356 mV, 2.4 steps of the smallest 0.15 mV a code, and F
+can lie a full step below the threshold, so the guard is four codes. The
+held code then lies three codes above the lowest passing one where every
+decision is right, and the decision-error rows count a decision as wrong
+only outside that 0.36 mV band. The plot below shows the margin at the
+comparator and the answer at each capture, with the band, and the trial
+code of the cal bench at tt, from the run of section 5.
 
 .. image:: calibration.png
-
-Near the decision the continuous-time comparator leaves a band of some
-tenths of a millivolt in which its output at the capture is no clean logic
-level. A verify that falls in that band can fail although the step before
-passed the same code, and the part then holds code 63 with cal_fail. This
-was seen at one tt mismatch sample in CI and at the nominal tt part
-calibrated at 85 C in the drift record (doc/drift_model.rst). Code 63 meets
-every RF row, so cal_fail then marks a calibration that was not resolved
-rather than a part that fails. A latch strobed at the capture would remove
-the band and is not part of this release.
 
 7. Switching
 ------------
 
-sel moves the enables of both DACs through gates only. The side that turns
-off has its base emptied by the pull-down, and the side that turns on
-steers every unit of its DAC from the dump to the base. The newly on base
-current settles within 2% of its final value, and the newly off one under
-1% of the on current, within 50 ns (state bench rows above). The plot below
-shows both feed currents of the state bench at tt around the first turn-on
-after cal_done and the two sel edges, from the same run.
+sel moves the enables of both DACs through gates only. A unit of the DAC
+draws current only while its side is enabled and its bit is set in the held
+code, through a cascode gate switch of its own bit, and every unit in use is
+steered to the base after cal_done. The side that turns off has its cascodes
+shut and its base emptied by the pull-down, and the side that turns on
+opens the cascodes of the bits in use. The newly on base current settles
+within 2% of its final value, and the newly off one under 1% of the on
+current, within 50 ns (state bench rows above). The plot below shows both
+feed currents of the state bench at tt around the first turn-on after
+cal_done and the two sel edges, from the same run.
 
 .. image:: base_currents.png
 
@@ -300,7 +322,7 @@ verdict. The blocks are listed below.
    * - shunt_pair
      - three npn13G2 of Nx 10 a side, emitter plates and via arrays up to TopMetal2, each collector rail tied to ground along its length
    * - base_dac
-     - 63 units of five 0.8 um fingers in a common-centroid row with dummies, the level shifters inside
+     - 63 units of five 0.8 um fingers in a common-centroid row with dummies, a cascode gate switch for each bit, eight level shifters inside
    * - replica
      - forced and twin replicas of six npn13G2 of Nx 1 each, their 1/5 DACs one finger a unit
 
@@ -385,8 +407,6 @@ outside it.
      - loss and isolation from -20 to 85 C at held codes, with the model's shunts
 
 The following are known and not changed in this release. The isolation
-stretch row (26 dB) is missed at every corner. A calibration can end with
-cal_fail when its verify falls in the comparator's unresolved band (section
-6). The model does not follow the rise of loss with temperature (section
+stretch row (26 dB) is missed at every corner. The model does not follow the rise of loss with temperature (section
 8.3). On the routed netlist a falling sel turns en_b on about 10 ps before
 en_a is off (doc/failures/gate_level_enables.rst), which no bench judges.
