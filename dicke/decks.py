@@ -10,7 +10,10 @@ from . import calibration, ngspice, sparams
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILES = ("spice/dicke_switch.spice", "spice/qwave_line.spice", "spice/rf_path.spice")
 CLOCK_PERIOD = 100e-9
-CAL_STOP = 6.6e-6
+# cal_done rises at 6.151 us (edge 59 after the release at 320 ns), so the
+# command benches stop their calibration 150 ns after it; only the cal bench
+# runs on to 6.6 us for its power window.
+CAL_STOP = 6.3e-6
 
 
 class Setting:

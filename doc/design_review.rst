@@ -8,8 +8,9 @@ The architecture was read against the specification before any circuit was
 drawn, and each fault found was worked through a concrete case. The table
 below keeps each finding with its fix and the bench, test or recorded run that
 covers it. Findings R1 to R11 come from the first review of the plan,
-C1 and C2 from a second reading of the plan as fixed, and D1 to D6 from the
-review of the first circuit, its netlists, benches and CI run. Figures quoted
+C1 and C2 from a second reading of the plan as fixed, D1 to D6 from the
+review of the first circuit, its netlists, benches and CI run, and E1 to E9
+from the review of the drawn core. Figures quoted
 here are schematic figures from the runs named in the last column, unless
 they say extracted.
 
@@ -197,3 +198,99 @@ they say extracted.
        unit is one such finger. The tracking bench drives the shunt from a
        base_dac at the decision code, and the twin emitter has a DC path.
      - row replica_tracking at every corner
+   * - E1
+     - The main DAC steered its unused units into the dump, so supply power
+       was 8.8 to 9.25 mW at tt whatever the held code, and code 63 gave more
+       isolation than the calibrated code at the same power.
+     - serious
+     - Each bit of base_dac has its own cascode gate switch, on only while
+       its side is enabled and its bit is set, and one steer input moves
+       every unit in use from the dump to the base at cal_done. The logic
+       applies the held code when it arms the selected side, four cycles
+       before cal_done, so cal_done still moves only steering pairs.
+     - rows supply_power_calibrated (6 mW over the tt samples), on_settling,
+       off_settling and dac_zero_code at every corner; the note on the DAC's
+       unused current
+   * - E2
+     - The verify decided the marginal code a second time, and the
+       comparator can't decide it alike twice, so a tt mismatch sample and
+       the nominal tt part calibrated at 85 C ended with cal_fail.
+     - serious
+     - The verify and the held code are the last failing code plus a guard of
+       four codes, set from the comparator's resolution at the capture and
+       three times its noise against the smallest step per code. Where that
+       would pass code 63, or no code passed, 63 is held with no verify and
+       cal_top is asserted. The comparator bench prints its resolution and
+       noise at every corner, and the decision-error rows use that band.
+     - rows calibration_flagged_noise (logic bench, noisy comparator),
+       calibration_not_flagged at every corner, over the tt samples and at
+       tt at -20 and 85 C, calibration_code_typical and
+       calibration_code_temperature; the note on the verify of the marginal
+       code
+   * - E3
+     - The replica's forced current ran through its sense path (a Via3 and
+       25.7 um of 0.6 um Metal4 between the divider's tap and the HBTs), at
+       least 75 mV inside a 100 mV decision, and through single vias and a
+       narrow column over the current-density limits.
+     - serious (silicon)
+     - Kelvin sense at the emitters, the twin's collectors on the forced
+       collectors' rail, the divider's return on its own line to vss, and a
+       force path sized for its current with via arrays. The wiring's
+       resistance is computed from the drawn GDS and simulated with the
+       extracted replica in every bench, and every path of the drawn core
+       over 0.4 mA is tabled against the current-density limits.
+     - the replica wiring row, the layout fault that moves the tap onto the
+       force path, doc/current_density.rst
+   * - E4
+     - The merge of extracted fingers dropped every parameter it did not
+       sum, pre_layout=0 among them, so the kit added its pre-layout
+       estimates on top of Magic's capacitors, and a whole bit took one
+       mismatch draw.
+     - moderate
+     - The merge keeps every parameter and merges only fingers that agree in
+       all of them. The whole-IP benches keep the bit-merged netlist, and
+       the DNL row is judged on the finger-level netlist, where every finger
+       takes its own draw.
+     - tests of the merge (tests/test_netlist.py), row dac_dnl on the
+       dac_units bench
+   * - E5
+     - The loop inductance assumed a ground plane under the stack and a feed
+       from above, while the line's landing and the frame's join to ground
+       are not drawn; a field solver gave 1.96 to 3.12 pH by landing.
+     - serious
+     - Open in this release: the landing and ground join are to be drawn and
+       the loop solved from the built GDS by a field solver.
+     - not covered yet
+   * - E6
+     - The throw node's leads are ideal and the inductors have no tolerance.
+     - moderate
+     - Open in this release: a floorplan with the lead inductances, and every
+       inductor at plus and minus 5% in the slow-corner records.
+     - not covered yet
+   * - E7
+     - The model's smooth clip leaves an off conductance, and away from its
+       fit points the model reads loss high and isolation optimistic.
+     - moderate
+     - Open in this release: a clip with no off conductance, a fit with the
+       loop, and rows off the fit grid and on isolation.
+     - not covered yet
+   * - E8
+     - iref sets I_F and so the threshold, and its tolerance entered no
+       budget; with power following the code, the threshold's errors become
+       a spread of power.
+     - moderate
+     - iref is specified within 2% in the operating conditions, and the
+       threshold's budget adds it to vref's 3%. The datasheet gives power
+       against the held code over the tt samples.
+     - datasheet sections 4 and 5, row supply_power_calibrated
+   * - E9
+     - Smaller findings: the comparator's bench tested 1 mV of overdrive
+       only, the decision-error band of 2 mV spanned 2 to 13 codes, and the
+       calibration plot's 0 to 100 mV scale hid decisions made at 0.3 mV.
+     - minor
+     - The comparator bench sweeps the overdrive at the capture, the band is
+       the comparator's own, and the plot shows the margin and answer at
+       each capture. The comparator's comments, the replica's drift at the
+       capture, the overlap of both base currents at a sel edge and the
+       shunt's LVS by device class were not changed.
+     - comparator bench, calibration_decisions row, doc/calibration.png
