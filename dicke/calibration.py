@@ -6,6 +6,10 @@ from .ngspice import SimulationError
 
 LAST_CODE = 63
 
+# The logic holds the last failing code plus this guard (rtl/sar_cal.sv), so
+# the lowest passing code lies about GUARD - 1 codes under the held code.
+GUARD = 4
+
 
 def logic_level(volts, vdd):
     """1 or 0 for a level within 20% of a rail; anything between is an error."""
@@ -42,3 +46,8 @@ def code_offset(held, lowest):
     """How many codes the held code lies above the lowest passing one. Where no code passes, the held code
     must be the last one, so the offset is counted from there."""
     return held - (LAST_CODE if lowest is None else lowest)
+
+
+def walk_start(held):
+    """The code at which a static walk starts, where the lowest passing code is expected below a held code."""
+    return max(1, min(LAST_CODE, held - (GUARD - 1)))

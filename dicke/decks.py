@@ -165,10 +165,12 @@ let check = v(vdrive) - v(xdut.vbp)
 echo "static_check = $&check"
 
 * static replica sweep, main DACs off as during the search: a walk from the
-* held code, down while the code passes and up while it fails. The margin
-* rises with code, so the walk ends on both sides of the lowest passing code.
-* The walk keeps its state in variables, since each op makes a new plot.
-set code = {held}
+* code where the lowest passing one is expected, down while the code passes
+* and up while it fails. The margin rises with code, so the walk ends on both
+* sides of the lowest passing code. Every step is an operating point of its
+* own, about 4 s, so the walk starts three codes under the held code. The
+* walk keeps its state in variables, since each op makes a new plot.
+set code = {start}
 set dir = 0
 set go = 1
 while $go > 0
@@ -207,10 +209,11 @@ end
 
 
 def replica_walk(setting, code, check, sources="Rcom     common    0        50", after="", save=""):
-    """The replica margins {code: volts} of a static walk from the held code, with the logic held static and
-    the main DACs off as during the search; after runs in the same deck once the walk has ended."""
+    """The replica margins {code: volts} of a static walk from below the held code, with the logic held static
+    and the main DACs off as during the search; after runs in the same deck once the walk has ended."""
     params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0 st_top=0"
-    body = WALK_BODY.format(sources=sources.strip() + "\n", save=save, held=code, last=calibration.LAST_CODE,
+    body = WALK_BODY.format(sources=sources.strip() + "\n", save=save, start=calibration.walk_start(code),
+                            last=calibration.LAST_CODE,
                             after=after)
     text = ngspice.run(deck(setting, f"replica walk at {setting.corner}", body, logic="static", params=params),
                        setting.folder, "static")

@@ -2,6 +2,9 @@
 # tests/test_calibration.py   code reading and the static check of it
 # ---------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import pytest
 
 from dicke import calibration
@@ -59,3 +62,14 @@ def test_offsets_in_both_directions():
     assert calibration.code_offset(23, 27) == -4
     assert calibration.code_offset(63, None) == 0
     assert calibration.code_offset(40, None) == -23
+
+
+def test_walk_starts_a_guard_less_one_under_the_held_code():
+    assert calibration.walk_start(24) == 24 - (calibration.GUARD - 1)
+    assert calibration.walk_start(2) == 1
+    assert calibration.walk_start(63) == 63 - (calibration.GUARD - 1)
+
+
+def test_guard_matches_the_logic():
+    text = (Path(__file__).resolve().parents[1] / "rtl/sar_cal.sv").read_text()
+    assert re.search(rf"localparam int\s+GUARD\s*=\s*{calibration.GUARD};", text)
