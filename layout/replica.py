@@ -31,17 +31,37 @@ VIA_SIZE  = RULES["V1_a"]                  # Via1 to Via3 alike
 VIA_SPACE = RULES["V1_b"]
 CUT_SIZE  = RULES["Cnt_a"]
 
-WIRE       = 0.21     # M2 riser, Via1 and Via2 inside it
-TRACK      = 0.30     # M3 track
-TRACK_GAP  = 0.30
-WELL_GAP   = 1.80     # NWell to NWell of other nets, NW.b1
-WELL_EDGE  = 0.62     # NWell and ThickGateOx around thick-oxide Activ
-COLUMN_GAP = 1.00     # M4 columns that join the bands
-BAND_GAP   = 3.00
+VIA_ARRAY_SPACE = RULES["V1_b1"]         # more than three cuts both ways
+VIA_ARRAY_COUNT = RULES["V1_b1_nr"]
+VIA_MARGIN      = RULES["V1_c1"]         # endcap enclosure, taken on every side
 
-# current-carrying nets get wider tracks and risers (um)
-WIDE = {"emit_forced": 2.0, "vdd": 2.0, "vss": 2.0, "vdrive": 1.0,
-        "base_forced": 0.6, "base_twin": 0.6, "emit_twin": 0.6}
+WIRE         = 0.21     # M2 riser, Via1 and Via2 inside it
+TRACK        = 0.30     # M3 track
+TRACK_GAP    = 0.30
+WELL_GAP     = 1.80     # NWell to NWell of other nets, NW.b1
+WELL_EDGE    = 0.62     # NWell and ThickGateOx around thick-oxide Activ
+COLUMN_WIRE  = 0.60     # M4 columns that join the bands
+COLUMN_SPACE = 0.40
+BAND_GAP     = 3.00
+
+# Layout names of two parts of the schematic's nets. The forced emitters are
+# sensed on lines of their own (sense_forced), apart from the force path
+# (emit_forced), and the divider's low end returns on its own line
+# (vss_return) to the vss pin. Both join their net only at the devices and at
+# the pin, so LVS sees one net each.
+SENSE  = "sense_forced"
+RETURN = "vss_return"
+
+# M3 tracks of the current-carrying nets (um); 2 mA/um of Metal3
+WIDE = {"emit_forced": 4.0, "vdd": 4.0, "vss": 4.0, "vdrive": 1.0,
+        "base_forced": 0.6, "base_twin": 0.6, "emit_twin": 0.6, SENSE: 1.0}
+
+# M2 risers of the wide devices (um)
+RISER = {"emit_forced": 2.0, "vdd": 2.0, "vss": 2.0, "vdrive": 1.0}
+
+# M4 columns (um): 5.88 mA of force current, 7 mA of collector current, and
+# up to 1 mA of DAC current on vdrive and 0.5 mA on each base
+COLUMN_WIDTH = {"emit_forced": 4.0, "vss": 4.0, "vdrive": 1.0, "base_forced": 1.0, "base_twin": 1.0}
 
 
 def um(value):
@@ -84,6 +104,33 @@ class Canvas:
         """One Via1, Via2 or Via3 centred at (x, y)."""
         h = VIA_SIZE / 2
         self.box(via, x - h, y - h, x + h, y + h)
+
+    def array(self, via, x0, y0, x1, y1):
+        """As many cuts as fit inside the box with endcap enclosure on every side; the count."""
+        def fit(span, pitch, margin):
+            return int((span - 2 * margin - VIA_SIZE) / pitch + 1e-6) + 1 if span >= 2 * margin + VIA_SIZE - 1e-6 else 0
+
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        tight = VIA_SIZE + VIA_SPACE
+        loose = VIA_SIZE + VIA_ARRAY_SPACE
+        side = RULES["V1_c"]
+        choices = []
+        # endcap enclosure on two opposite sides at least
+        for margin_x, margin_y in ((VIA_MARGIN, VIA_MARGIN), (side, VIA_MARGIN), (VIA_MARGIN, side)):
+            nx_loose, ny_loose = fit(x1 - x0, loose, margin_x), fit(y1 - y0, loose, margin_y)
+            nx, ny = fit(x1 - x0, tight, margin_x), fit(y1 - y0, tight, margin_y)
+            choices += [(nx_loose, ny_loose, loose),
+                        (min(nx, VIA_ARRAY_COUNT), ny, tight), (nx, min(ny, VIA_ARRAY_COUNT), tight)]
+        count_x, count_y, pitch = max(choices, key=lambda c: c[0] * c[1])
+        pitch_x = pitch_y = pitch
+        if count_x * count_y == 0:
+            raise ValueError(f"no {via} fits in {x0:.3f},{y0:.3f} .. {x1:.3f},{y1:.3f}")
+        for i in range(count_x):
+            for j in range(count_y):
+                self.cut(via, snap((x0 + x1) / 2 + (i - (count_x - 1) / 2) * pitch_x),
+                         snap((y0 + y1) / 2 + (j - (count_y - 1) / 2) * pitch_y))
+        return count_x * count_y
 
     def via1(self, x, y, width=WIRE):
         """Via1 with M1 and M2 pads, 0.05 enclosure along y."""
@@ -164,8 +211,8 @@ class Band:
         c.box("GatPoly", x0 - 0.62, bar[0] - 0.05, x0 - 0.28, bar[1] + 0.05)
 
         # risers
-        width_s = WIDE.get(s, WIRE) if wide else WIRE
-        width_d = WIDE.get(d, WIRE) if wide else WIRE
+        width_s = RISER.get(s, WIRE) if wide else WIRE
+        width_d = RISER.get(d, WIRE) if wide else WIRE
         self.riser(g, x0 - 0.45, (bar[0] + bar[1]) / 2)
         xs = x0 + strips[0][0] + 0.08 + max(0, width_s / 2 - 0.105)
         xd = right - 0.15 - max(0, width_d / 2 - 0.105)
@@ -231,7 +278,8 @@ class Channel:
         for net in spans:
             if net in shared:
                 lo, hi, width = spans[net]
-                spans[net] = (self.columns[net], hi, width)
+                centre, column = self.columns[net]
+                spans[net] = (centre - column / 2, hi, width)
 
         # left-edge packing; shared nets run to the column area
         order = sorted(spans, key=lambda net: spans[net][0])
@@ -254,18 +302,17 @@ class Channel:
         for net, (lo, hi, _) in spans.items():
             width = WIDE.get(net, TRACK)
             level_y = placed[net]
-            c.box("Metal3", lo - 1.3, level_y - width / 2, hi + 1.3, level_y + width / 2)
+            c.box("Metal3", lo - (0.1 if net in shared else 1.3), level_y - width / 2, hi + 1.3, level_y + width / 2)
             if net in shared:
-                x = self.columns[net]
-                c.cut("Via3", x, level_y)
-                c.box("Metal4", x - 0.3, level_y - 0.3, x + 0.3, level_y + 0.3)
+                centre, column = self.columns[net]
+                c.array("Via3", centre - column / 2, level_y - width / 2, centre + column / 2, level_y + width / 2)
         for net, x, y0, width in risers:
             level_y = placed[net]
-            c.box("Metal2", x - width / 2, y0, x + width / 2, level_y + 0.15)
-            for k in range(max(1, int((width - 0.1) / (VIA_SIZE + VIA_SPACE)))):
-                offset = (k - (max(1, int((width - 0.1) / (VIA_SIZE + VIA_SPACE))) - 1) / 2) * (VIA_SIZE + VIA_SPACE)
-                c.cut("Via2", x + offset, level_y)
-        self.placed = {net: (spans[net][0] - 0.3, placed[net]) for net in spans}
+            track = WIDE.get(net, TRACK)
+            top = level_y + max(0.15, track / 2)
+            c.box("Metal2", x - width / 2, y0, x + width / 2, top)
+            c.array("Via2", x - width / 2, level_y - track / 2, x + width / 2, top)
+        self.placed = {net: (spans[net][0] + (0.0 if net in shared else -0.3), placed[net]) for net in spans}
         return y
 
 
@@ -274,44 +321,72 @@ class Channel:
 # ---------------------------------------------------------------------------
 # Six Nx 1 a side in one row, F T T F F T T F F T T F, so both sides share the
 # centroid. Every device is turned by 180 degrees so that its base rail faces
-# the channel, and collectors drop to an M1 ground rail with substrate ties.
+# the channel, and its collectors drop to a ground rail under the row.
+#
+# Each forced emitter takes its force current on a wide riser into the PCell's
+# Metal2 bar, and is sensed on its Metal1, under the PCell's own Via1, by a
+# stub to a riser of its own. The six sense risers meet on one track, which
+# carries no force current, so the comparator reads the emitters' mean.
 
 HBT_ORDER = "FTTFFTTFFTTF"
 HBT_PITCH = 6.70
+RAIL      = (-9.0, -4.8)     # collector rail below each device's centre, M1 to M3 (um)
 
 
 def draw_hbts(canvas, band):
     y = band.y + 5.1
+    rail = (y + RAIL[0], y + RAIL[1])
     xs = []
     for k, side in enumerate(HBT_ORDER):
         x = 4.0 + k * HBT_PITCH
         canvas.pcell("npn13G2", x, y, rotation=2, Nx=1)
         name = "forced" if side == "F" else "twin"
-        canvas.box("Metal1", x - 0.3, y - 5.0, x + 0.3, y - 1.02)
+
+        # collector drop over the whole width of the PCell's collector rail
+        canvas.box("Metal1", x - 0.925, rail[1] - 0.2, x + 0.925, y - 1.02)
         canvas.box("Metal2", x - 0.80, y - 0.77, x - 0.10, y + 0.785)
-        band.riser(f"emit_{name}", x - 0.45, y, 0.7)
+        band.riser(f"emit_{name}", x - 0.45, y, 0.7)          # 1 mA, 2 mA/um of M2
+        if side == "F":
+            canvas.box("Metal1", x + 0.30, y - 0.15, x + 1.60, y + 0.15)
+            canvas.box("Metal1", x + 1.30, y - 0.40, x + 1.60, y + 0.40)
+            canvas.box("Metal2", x + 1.345, y - 0.35, x + 1.555, y + 0.35)
+            for dy in (-0.205, 0.205):
+                canvas.cut("Via1", x + 1.45, y + dy)
+            band.riser(SENSE, x + 1.45, y - 0.35, WIRE)
         canvas.via1(x + 0.5, y + 1.14)
         band.riser(f"base_{name}", x + 0.5, y + 1.14)
         xs.append(x)
 
-    # ground rail and ties under the row
-    rail = (y - 5.4, y - 4.8)
-    canvas.box("Metal1", xs[0] - 3.35, rail[0], xs[-1] + 3.35, rail[1])
+    # rail of M1, M2 and M3 for 7 mA, with a substrate tie under each device
+    left, right = xs[0] - 3.35, xs[-1] + 3.35
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        canvas.box(metal, left, rail[0], right, rail[1])
     for x in xs:
-        canvas.pcell("ptap1", x - 2.0, rail[0] + 0.15, w="4u", l="0.3u")
-    canvas.cut("Via1", xs[0] - 2.6, sum(rail) / 2)
-    canvas.box("Metal2", xs[0] - 2.6 - 0.3, rail[0], xs[0] - 2.6 + 0.3, rail[1])
-    band.riser("vss", xs[0] - 2.6, sum(rail) / 2, 0.6)
+        canvas.pcell("ptap1", x - 2.0, rail[1] - 0.45, w="4u", l="0.3u")
+    canvas.array("Via1", left, rail[0], right, rail[1] - 0.6)
+    canvas.array("Via2", left, rail[0], right, rail[1])
     band.top_y = y + 3.8
     band.x = xs[-1] + 4.0
+    return rail, left
+
+
+def draw_star(canvas, rail, left, columns):
+    """The rail's M3 runs on to the vss column and the divider's return; the vss pin sits at the return."""
+    edge = min(centre - width / 2 for net, (centre, width) in columns.items() if net in ("vss", RETURN))
+    canvas.box("Metal3", edge - 0.1, rail[0], left, rail[1])
+    for net in ("vss", RETURN):
+        centre, width = columns[net]
+        canvas.array("Via3", centre - width / 2, rail[0], centre + width / 2, rail[1])
+    return columns[RETURN][0], sum(rail) / 2
 
 
 # ---------------------------------------------------------------------------
 # Comparator input dividers
 # ---------------------------------------------------------------------------
 
-RESISTORS = [("vref", "cmp_p"), ("cmp_p", "emit_twin"), ("emit_forced", "cmp_m"),
-             ("cmp_m", "vss"), ("emit_twin", "vss")]
+# XRp1, XRp2, XRm1, XRm2 and XRtw, heads by their layout names
+RESISTORS = [("vref", "cmp_p"), ("cmp_p", "emit_twin"), (SENSE, "cmp_m"),
+             ("cmp_m", RETURN), ("emit_twin", "vss")]
 
 
 def draw_resistors(canvas, band):
@@ -560,10 +635,15 @@ def main(path):
     canvas = Canvas(layout, top)
 
     # nets that more than one band uses run on M4 columns at the left
-    shared = ["vss", "vdd", "vdrive", "emit_forced", "emit_twin", "base_forced", "base_twin",
+    shared = ["vss", RETURN, "vdd", "vdrive", "emit_forced", SENSE, "emit_twin", "base_forced", "base_twin",
               "vcg", "enable", "enable_b", "rep_en", "vbp", "isink_rep"] + \
              [f"sel{k}{suffix}" for k in range(6) for suffix in ("", "b")]
-    columns = {net: -2.0 - k * COLUMN_GAP for k, net in enumerate(shared)}
+    columns = {}
+    edge = -1.7
+    for net in shared:
+        width = COLUMN_WIDTH.get(net, COLUMN_WIRE)
+        columns[net] = (snap(edge - width / 2), width)
+        edge -= width + COLUMN_SPACE
 
     # bands from the bottom, each under its own channel
     drawers = [draw_hbts, draw_resistors, draw_front_end, draw_dac, draw_shifters]
@@ -571,7 +651,9 @@ def main(path):
     tracks = {}
     for drawer in drawers:
         band = Band(canvas, y)
-        drawer(canvas, band)
+        drawn = drawer(canvas, band)
+        if drawer is draw_hbts:
+            star = draw_star(canvas, *drawn, columns)
         channel = Channel(canvas, band.top_y + 1.2, columns)
         present = {net for net, *_ in band.risers}
         y_end = channel.route(band.risers, [net for net in shared if net in present])
@@ -580,13 +662,14 @@ def main(path):
         y = y_end + BAND_GAP + 6.0
 
     # M4 columns over the whole height
-    for net, x in columns.items():
-        canvas.box("Metal4", x - 0.3, -6.0, x + 0.3, y)
+    for net, (x, width) in columns.items():
+        canvas.box("Metal4", x - width / 2, -6.0, x + width / 2, y)
 
-    # ports on their M3 tracks
+    # ports on their M3 tracks; vss where the divider's return meets the rail
+    tracks["vss"] = star
     for net in PORTS:
         x, level = tracks[net]
-        canvas.label("Metal3", net, x + 0.6, level)
+        canvas.label("Metal3", net, x + (0.0 if net == "vss" else 0.3), level)
 
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
