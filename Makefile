@@ -50,6 +50,13 @@ $(BUILD)/layout/shunt_loop.spice: $(BUILD)/gds/shunt_pair.gds scripts/shunt_loop
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) scripts/shunt_loop.py $< $@
 
+# replica wiring from its drawn force and sense paths, for the same reason
+layout: $(BUILD)/layout/replica_wiring.spice
+
+$(BUILD)/layout/replica_wiring.spice: $(BUILD)/gds/replica.gds scripts/replica_wiring.py dicke/wiring.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/replica_wiring.py extract $< $@
+
 # Magic gives every finger its own device, which would make the whole-IP
 # benches several times slower, so the benches simulate a copy with parallel
 # fingers merged and every capacitor kept. The level shifters are drawn
@@ -58,8 +65,14 @@ extracted: $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
 
 $(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice spice/level_shifter.spice signoff/%.toml \
                          scripts/merge_extracted.py dicke/netlist.py | venv
-	signoff extract signoff/$*.toml $* --to $(BUILD)/merged/magic --out $(BUILD)/signoff/extract_$*
+	signoff extract signoff/$*.toml $* $(if $(filter replica,$*),-D wired=) --to $(BUILD)/merged/magic --out $(BUILD)/signoff/extract_$*
 	$(PYTHON) scripts/merge_extracted.py $(BUILD)/merged/magic/$*.spice $@
+	$(if $(filter replica,$*),$(PYTHON) scripts/replica_wiring.py split $(BUILD)/layout/replica_wiring.spice $@)
+
+# The replica's netlist gets the wiring of its force and sense paths on split
+# nets, which the check of a project's own extraction joins again. Its own
+# configuration names this netlist, so Magic's is asked for with wired empty.
+$(BUILD)/merged/replica.spice: $(BUILD)/layout/replica_wiring.spice
 
 # ---------------------------------------------------------------------------
 # Verilog-A shunt model

@@ -269,14 +269,16 @@ class Channel:
         self.columns = columns
         self.levels = []
 
-    def route(self, risers, shared):
+    def route(self, risers, shared, feeds=None):
+        """feeds: nets whose column reaches their track on an M4 strap, joined at this x."""
+        feeds = feeds or {}
         c = self.canvas
         spans = {}
         for net, x, _, width in risers:
             lo, hi, _ = spans.get(net, (x, x, 0))
             spans[net] = (min(lo, x), max(hi, x), max(width, spans.get(net, (0, 0, 0))[2]))
         for net in spans:
-            if net in shared:
+            if net in shared and net not in feeds:
                 lo, hi, width = spans[net]
                 centre, column = self.columns[net]
                 spans[net] = (centre - column / 2, hi, width)
@@ -302,8 +304,12 @@ class Channel:
         for net, (lo, hi, _) in spans.items():
             width = WIDE.get(net, TRACK)
             level_y = placed[net]
-            c.box("Metal3", lo - (0.1 if net in shared else 1.3), level_y - width / 2, hi + 1.3, level_y + width / 2)
-            if net in shared:
+            c.box("Metal3", lo - (0.1 if net in shared and net not in feeds else 1.3), level_y - width / 2, hi + 1.3, level_y + width / 2)
+            if net in feeds:
+                centre, column = self.columns[net]
+                c.box("Metal4", centre - column / 2, level_y - width / 2, feeds[net] + column / 2, level_y + width / 2)
+                c.array("Via3", feeds[net] - column / 2, level_y - width / 2, feeds[net] + column / 2, level_y + width / 2)
+            elif net in shared:
                 centre, column = self.columns[net]
                 c.array("Via3", centre - column / 2, level_y - width / 2, centre + column / 2, level_y + width / 2)
         for net, x, y0, width in risers:
@@ -312,7 +318,7 @@ class Channel:
             top = level_y + max(0.15, track / 2)
             c.box("Metal2", x - width / 2, y0, x + width / 2, top)
             c.array("Via2", x - width / 2, level_y - track / 2, x + width / 2, top)
-        self.placed = {net: (spans[net][0] + (0.0 if net in shared else -0.3), placed[net]) for net in spans}
+        self.placed = {net: (spans[net][0] + (0.0 if net in shared and net not in feeds else -0.3), placed[net]) for net in spans}
         return y
 
 
@@ -328,8 +334,9 @@ class Channel:
 # stub to a riser of its own. The six sense risers meet on one track, which
 # carries no force current, so the comparator reads the emitters' mean.
 
-HBT_ORDER = "FTTFFTTFFTTF"
-HBT_PITCH = 6.70
+HBT_ORDER  = "FTTFFTTFFTTF"
+HBT_PITCH  = 6.70
+HBT_CENTRE = 4.0 + 5.5 * HBT_PITCH     # force current enters the emitter track here, so both halves match
 RAIL      = (-9.0, -4.8)     # collector rail below each device's centre, M1 to M3 (um)
 
 
@@ -635,7 +642,8 @@ def main(path):
     canvas = Canvas(layout, top)
 
     # nets that more than one band uses run on M4 columns at the left
-    shared = ["vss", RETURN, "vdd", "vdrive", "emit_forced", SENSE, "emit_twin", "base_forced", "base_twin",
+    # the force column comes first, so that its strap over the row crosses no column
+    shared = ["emit_forced", "vss", RETURN, "vdd", "vdrive", SENSE, "emit_twin", "base_forced", "base_twin",
               "vcg", "enable", "enable_b", "rep_en", "vbp", "isink_rep"] + \
              [f"sel{k}{suffix}" for k in range(6) for suffix in ("", "b")]
     columns = {}
@@ -656,7 +664,8 @@ def main(path):
             star = draw_star(canvas, *drawn, columns)
         channel = Channel(canvas, band.top_y + 1.2, columns)
         present = {net for net, *_ in band.risers}
-        y_end = channel.route(band.risers, [net for net in shared if net in present])
+        y_end = channel.route(band.risers, [net for net in shared if net in present],
+                              {"emit_forced": HBT_CENTRE} if drawer is draw_hbts else None)
         for net, place in channel.placed.items():
             tracks.setdefault(net, place)
         y = y_end + BAND_GAP + 6.0
