@@ -17,7 +17,7 @@ DRAWN      := shunt_pair base_dac replica
 # The benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv sparam plot plots datasheet rtl logic layout extracted va test clean
+.PHONY: all venv sparam plot plots datasheet current-density rtl logic layout extracted va test clean
 
 # main job: calibrate, then S-parameters of both states
 all: sparam
@@ -107,6 +107,10 @@ plots: venv layout
 datasheet: plots
 	@test -n "$(RUN)" || { echo "datasheet: RUN must name the sign-off run"; exit 1; }
 	$(PYTHON) scripts/datasheet_tables.py --root $(BUILD)/signoff --run "$(RUN)" --out doc/datasheet_figures.rst
+
+# current density of every drawn DC path over 0.4 mA, from the built GDS
+current-density: layout
+	$(PYTHON_EXE) scripts/current_density.py $(BUILD)/gds doc/current_density.rst
 
 include rtl/logic.mk
 

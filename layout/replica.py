@@ -530,16 +530,18 @@ def draw_dac(canvas, band):
             canvas.cut("Via2", x, level)
 
     right = left + len(columns) * COLUMN
-    rail = (y - 0.75, y - 0.35)
+    rail = (y - 1.55, y - 0.35)                # 0.5 mA from each end, 1 mA/um of M1
     canvas.box("Metal1", left - 1.8, rail[0], right + 3.0, rail[1])
 
-    # vdrive well of all four devices, with its ties at both ends
+    # vdrive well of all four devices, with its ties at both ends, where the
+    # supply comes in
     canvas.box("NWell", left - 2.6, y - WELL_EDGE, right + 3.8, y + ROW_B + 0.8 + WELL_EDGE)
     for tie in (left - 1.9, right + 2.0):
         canvas.pcell("ntap1", tie, y, w="1u", l="0.8u")
         canvas.box("Metal1", tie + 0.08, rail[0], tie + 0.92, y + 0.3)
-        canvas.via1(tie + 0.5, y + 0.3)
-        band.riser("vdrive", tie + 0.5, y + 0.3)
+        canvas.array("Via1", tie + 0.10, rail[0], tie + 0.92, y + 0.3)
+        canvas.box("Metal2", tie, rail[0], tie + 1.0, y + 0.3)
+        band.riser("vdrive", tie + 0.5, rail[0], 1.0)
     canvas.box("ThickGateOx", left - 2.9, y - 1.0, right + 4.1, y + ROW_B + 0.8 + 1.0)
     band.top_y = y + ROW_B + 1.6
     band.x = right + 4.0
@@ -550,6 +552,7 @@ def draw_dac(canvas, band):
 # ---------------------------------------------------------------------------
 
 FORCE_CHUNKS = 6      # 1770 um of mirror output as six devices of 59 fingers
+CLAMP_CHUNKS = 4      # 240 um of clamp as four devices of 24 fingers, 1.5 mA each at a low code
 
 
 def draw_front_end(canvas, band):
@@ -567,7 +570,10 @@ def draw_front_end(canvas, band):
 
     # clamp and its substrate tie
     band.tap("ptap1", "vss")
-    band.mos("sg13_lv_nmos", 240, 0.13, 48, "vss", "emit_forced", "emit_forced", wide=True)
+    for k in range(CLAMP_CHUNKS):
+        band.mos("sg13_lv_nmos", 60, 0.13, 24, "vss", "emit_forced", "emit_forced", wide=True)
+        if k == CLAMP_CHUNKS // 2 - 1:
+            band.tap("ptap1", "vss")
     band.tap("ptap1", "vss")
     band.gap(2.0)
 

@@ -26,10 +26,12 @@ DEVICE_OHM    = 97.0      # one forced HBT at the decision, 6 x 5 x 3.23 ohm
 
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "NWell": 31, "EmWind": 33,
           "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49,
-          "Metal4": 50, "Via4": 66, "Metal5": 67}
-CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+          "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
+          "TopVia2": 133, "TopMetal2": 134}
+CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 REQUIRED   = ["Activ", "Cont", "NWell", "EmWind", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
-VIA_RULE   = {"Via1": "V1_a", "Via2": "Vn_a", "Via3": "Vn_a", "Via4": "Vn_a"}
+VIA_RULE   = {"Via1": "V1_a", "Via2": "Vn_a", "Via3": "Vn_a", "Via4": "Vn_a", "TopVia1": "TV1_a", "TopVia2": "TV2_a"}
 
 # Split nets of the extracted replica: (name, from, to) of each wiring element
 ELEMENTS = [
@@ -52,7 +54,7 @@ class InputError(RuntimeError):
 # ---------------------------------------------------------------------------
 
 class Drawing:
-    def __init__(self, path):
+    def __init__(self, path, required=REQUIRED):
         import klayout.db as db
         self.db = db
         if not Path(path).is_file():
@@ -68,7 +70,7 @@ class Drawing:
         for name, number in LAYERS.items():
             index = self.layout.find_layer(number, 0)
             if index is None or self.top.bbox_per_layer(index).empty():
-                if name in REQUIRED:
+                if name in required:
                     raise InputError(f"{path}: no {name} ({number}/0) is drawn")
                 index = self.layout.layer(number, 0)
             self.regions[name] = self.l2n.make_layer(index, name)
@@ -117,12 +119,16 @@ class Drawing:
     def shapes(self, net):
         return {name: self.l2n.shapes_of_net(net, self.regions[name], True) for name in CONDUCTORS}
 
-    def network(self, net, ports):
-        """The net's resistor network, ports given as (node name, Metal1 or Metal3 region) pairs."""
+    def network(self, net, ports, elements=None):
+        """The net's resistor network, ports given as (node name, layer, region) triples.
+
+        elements, where given, receives every resistor as (node a, node b, ohm,
+        layer a, layer b, box a, box b), with no series resistors joined."""
         import klayout.pex as pex
         geometry = self.shapes(net)
         ids = {name: k + 1 for k, name in enumerate(CONDUCTORS)}
         tech = pex.RExtractorTech()
+        tech.skip_simplify = elements is not None
         for name in CONDUCTORS:
             if name in wiring.SHEET_OHM:
                 conductor = pex.RExtractorTechConductor()
@@ -150,8 +156,13 @@ class Drawing:
                 label[node.object_id()] = names[(node.layer(), node.port_index())]
             else:
                 label[node.object_id()] = f"n{node.object_id()}"
+        layer = {number: name for name, number in ids.items()}
         for element in extracted.each_element():
-            network.add(label[element.a().object_id()], label[element.b().object_id()], element.resistance())
+            a, b = element.a(), element.b()
+            network.add(label[a.object_id()], label[b.object_id()], max(element.resistance(), 1e-9))
+            if elements is not None:
+                elements.append((label[a.object_id()], label[b.object_id()], max(element.resistance(), 1e-9),
+                                 layer[a.layer()], layer[b.layer()], a.location(), b.location()))
         missing = sorted(set(names.values()) - set(network.index))
         if missing:
             raise InputError(f"ports {missing[:3]} are not joined to the net")

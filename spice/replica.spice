@@ -158,7 +158,7 @@ XMfu   isink_rep    rep_en     vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   
 
 * The emitter would run to vdd with no base current. The clamp holds it at
 * 0.5 to 0.65 V and leaks about a microampere at the 0.1 V of a decision.
-XMcl   emit_forced  emit_forced  vss  vss  sg13_lv_nmos  w=240u  l=0.13u  ng=48  as=72p  ad=72p  ps=510u  pd=510u  $ three times the N = 15 clamp, short L for its high threshold
+XMcl   emit_forced  emit_forced  vss  vss  sg13_lv_nmos  w=240u  l=0.13u  ng=96  as=72p  ad=72p  ps=538u  pd=538u  $ three times the N = 15 clamp, short L for its high threshold; 2.5 um fingers keep 0.16 mA/um of M1 at full I_F
 
 * comparator inputs, (V_twin + vref)/2 and V_forced/2
 XRp1   vref         cmp_p      vss  rppd  w=0.5u  l=190u                                                     $ 100 kOhm, 0.5% load on a 1 kOhm vref
