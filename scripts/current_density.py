@@ -289,6 +289,8 @@ def loads(volts, elements, total_ma, contacts):
     """Worst line and cut of each layer: (layer, measure, load mA, limit mA)."""
     worst, cuts = {}, {}
     for a, b, ohm, layer_a, layer_b, box_a, box_b in elements:
+        if layer_a not in rw.CONDUCTORS or layer_b not in rw.CONDUCTORS:
+            raise InputError(f"an element joins {layer_a} to {layer_b}, which are no layers of the stack")
         amps = abs(volts[a] - volts[b]) / ohm
         if layer_a == layer_b and layer_a in wiring.SHEET_OHM:
             length = abs(box_a.center().x - box_b.center().x) + abs(box_a.center().y - box_b.center().y)
@@ -312,13 +314,13 @@ def loads(volts, elements, total_ma, contacts):
             rows.append((layer, f"{width:.2f} um", amps, wiring.line_limit_ma(layer, width)))
         if layer in cuts:
             found = cuts[layer]
-            top, centre = max(found)
+            top, centre = max(found, key=lambda cut: cut[0])
             if top < 1e-3 * total_ma:
                 continue
             array = cluster([point for _, point in found], centre)
-            rows.append((layer, f"{array} cuts", top, wiring.CUT_MA[layer]))
+            rows.append((layer, f"{array} cut{'s' * (array != 1)}", top, wiring.CUT_MA[layer]))
     for amount, count in contacts:
-        rows.append(("Cont", f"{count} cuts", amount / count, wiring.CUT_MA["Cont"]))
+        rows.append(("Cont", f"{count} cut{'s' * (count != 1)}", amount / count, wiring.CUT_MA["Cont"]))
     return rows
 
 

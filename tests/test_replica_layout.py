@@ -10,14 +10,17 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "layout/replica.py"
 
 
-def load(name):
-    """One function or constant of the layout script, without KLayout."""
+def load(name, *needs):
+    """One function or constant of the layout script, and the constants it needs, without KLayout."""
     tree = ast.parse(SCRIPT.read_text())
-    found = [node for node in tree.body
-             if isinstance(node, ast.FunctionDef) and node.name == name
-             or isinstance(node, ast.Assign) and any(getattr(t, "id", "") == name for t in node.targets)]
-    if not found:
-        raise LookupError(f"layout/replica.py has no {name}")
+    found = []
+    for wanted in (*needs, name):
+        nodes = [node for node in tree.body
+                 if isinstance(node, ast.FunctionDef) and node.name == wanted
+                 or isinstance(node, ast.Assign) and any(getattr(t, "id", "") == wanted for t in node.targets)]
+        if not nodes:
+            raise LookupError(f"layout/replica.py has no {wanted}")
+        found += nodes
     space = {}
     exec(compile(ast.Module(body=found, type_ignores=[]), str(SCRIPT), "exec"), space)
     return space[name]
@@ -82,6 +85,19 @@ def test_hbt_row_is_balanced_about_its_centre():
     twin = [k for k, side in enumerate(order) if side == "T"]
     assert len(forced) == len(twin) == 6
     assert centroid(forced) == centroid(twin) == 5.5
+
+
+# ---------------------------------------------------------------------------
+# Divider heads
+# ---------------------------------------------------------------------------
+
+def test_divider_senses_apart_from_the_force_path():
+    heads = load("RESISTORS", "SENSE", "RETURN")
+    sense, ret = load("SENSE"), load("RETURN")
+    assert heads[2] == (sense, "cmp_m")            # XRm1 on the forced sense lines
+    assert heads[3] == ("cmp_m", ret)              # XRm2 on its own return
+    assert "emit_forced" not in {net for pair in heads for net in pair}
+    assert sense != "emit_forced" and ret != "vss"
 
 
 def test_missing_name_fails():

@@ -111,3 +111,45 @@ The extracted replica's netlist carries these elements on split nets, and
 the wiring bench (benches/blocks/replica_wiring.sp, row
 replica_wiring_error) compares the replica difference at code 32 with and
 without them.
+
+The table below gives the wiring bench on the extracted replica, with the
+bias and the kit buffers from their schematics
+(`signoff sim signoff/dicke_switch.toml replica_wiring --corner CORNER
+--samples 0`). The wiring raises the forced side's collectors by 0.26 mV
+against the twins' and lowers I_F by 0.16 to 0.21% through the feed's drop
+in the mirror's drain voltage, and the two nearly cancel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Difference with wiring (mV)
+     - Without (mV)
+     - Threshold error (%)
+     - I_F change (%)
+   * - tt
+     - 94.639
+     - 94.564
+     - 0.078
+     - -0.161
+   * - ss_cold
+     - 107.35
+     - 107.34
+     - 0.012
+     - -0.164
+   * - ss_hot
+     - 120.34
+     - 120.32
+     - 0.017
+     - -0.206
+   * - ff_hot
+     - 82.444
+     - 82.343
+     - 0.123
+     - -0.161
+
+With the fault tests/faults/replica_tap_on_force_path.patch, which draws
+XRm1's head on the force column at the resistor band again, the script
+gives Rwire_shared of 2.35 ohm (2.82 ohm at 85 C) on the 4 um column, and
+the same bench at tt gives 108.42 mV against 94.56 mV, a threshold error of
+14.6%.
