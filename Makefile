@@ -17,7 +17,7 @@ DRAWN      := shunt_pair base_dac replica
 # The benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv sparam plot plots datasheet rtl logic layout extracted va test clean
+.PHONY: all venv sparam plot plots datasheet current-density rtl logic layout extracted va test clean
 
 # main job: calibrate, then S-parameters of both states
 all: sparam
@@ -50,6 +50,13 @@ $(BUILD)/layout/shunt_loop.spice: $(BUILD)/gds/shunt_pair.gds scripts/shunt_loop
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) scripts/shunt_loop.py $< $@
 
+# replica wiring from its drawn force and sense paths, for the same reason
+layout: $(BUILD)/layout/replica_wiring.spice
+
+$(BUILD)/layout/replica_wiring.spice: $(BUILD)/gds/replica.gds scripts/replica_wiring.py dicke/wiring.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/replica_wiring.py extract $< $@
+
 # Magic gives every finger its own device, which would make the whole-IP
 # benches several times slower, so the benches simulate a copy with parallel
 # fingers merged and every capacitor kept. The level shifters are drawn
@@ -58,8 +65,14 @@ extracted: $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
 
 $(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice spice/level_shifter.spice signoff/%.toml \
                          scripts/merge_extracted.py dicke/netlist.py | venv
-	signoff extract signoff/$*.toml $* --to $(BUILD)/merged/magic --out $(BUILD)/signoff/extract_$*
+	signoff extract signoff/$*.toml $* $(if $(filter replica,$*),-D wired=) --to $(BUILD)/merged/magic --out $(BUILD)/signoff/extract_$*
 	$(PYTHON) scripts/merge_extracted.py $(BUILD)/merged/magic/$*.spice $@
+	$(if $(filter replica,$*),$(PYTHON) scripts/replica_wiring.py split $(BUILD)/layout/replica_wiring.spice $@)
+
+# The replica's netlist gets the wiring of its force and sense paths on split
+# nets, which the check of a project's own extraction joins again. Its own
+# configuration names this netlist, so Magic's is asked for with wired empty.
+$(BUILD)/merged/replica.spice: $(BUILD)/layout/replica_wiring.spice
 
 # The DAC linearity and replica block benches simulate every finger with its
 # own mismatch draw, as the subcircuit CELL_units. Fingers can't be merged
@@ -104,6 +117,10 @@ plots: venv layout
 datasheet: plots
 	@test -n "$(RUN)" || { echo "datasheet: RUN must name the sign-off run"; exit 1; }
 	$(PYTHON) scripts/datasheet_tables.py --root $(BUILD)/signoff --run "$(RUN)" --out doc/datasheet_figures.rst
+
+# current density of every drawn DC path over 0.4 mA, from the built GDS
+current-density: layout
+	$(PYTHON_EXE) scripts/current_density.py $(BUILD)/gds doc/current_density.rst
 
 include rtl/logic.mk
 
