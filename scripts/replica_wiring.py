@@ -182,7 +182,6 @@ def tech_rules():
 # ---------------------------------------------------------------------------
 
 def replica_terminals(drawing):
-    db = drawing.db
     hbts = drawing.cells("npn13G2")
     if len(hbts) != 12:
         raise InputError(f"{len(hbts)} npn13G2 are drawn, not twelve")
@@ -215,8 +214,8 @@ def replica_terminals(drawing):
         heads.append([(region, drawing.net_of(region).cluster_id) for region in metal])
     vss = drawing.net_of(drawing.label("vss"), "Metal3")
     cmp_m = drawing.net_of(drawing.label("cmp_m"), "Metal3")
-    for name, (net, group, _) in sides.items():
-        sides[name] = (net, group, _, [region for pair in heads for region, cluster in pair if cluster == net.cluster_id])
+    for name, (net, group, contacts) in sides.items():
+        sides[name] = (net, group, contacts, [region for pair in heads for region, cluster in pair if cluster == net.cluster_id])
     returns = [region for pair in heads for region, cluster in pair if cluster == vss.cluster_id
                and any(other == cmp_m.cluster_id for _, other in pair)]
     if len(sides["forced"][3]) != 1:
