@@ -239,8 +239,10 @@ they say extracted.
        resistance is computed from the drawn GDS and simulated with the
        extracted replica in every bench, and every path of the drawn core
        over 0.4 mA is tabled against the current-density limits.
-     - the replica wiring row, the layout fault that moves the tap onto the
-       force path, doc/current_density.rst
+     - row replica_wiring_error (within 1% at every corner), the layout
+       fault replica_tap_on_force_path, doc/current_density.rst (the
+       shunt's base feed was widened when the table found it over its
+       limits)
    * - E4
      - The merge of extracted fingers dropped every parameter it did not
        sum, pre_layout=0 among them, so the kit added its pre-layout
@@ -250,7 +252,8 @@ they say extracted.
      - The merge keeps every parameter and merges only fingers that agree in
        all of them. The whole-IP benches keep the bit-merged netlist, and
        the DNL row is judged on the finger-level netlist, where every finger
-       takes its own draw.
+       takes its own draw. The replica block benches stay on the bit-merged
+       replica, because the finger-level one carries no wiring split yet.
      - tests of the merge (tests/test_netlist.py), row dac_dnl on the
        dac_units bench
    * - E5

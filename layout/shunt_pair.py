@@ -50,8 +50,9 @@ FRAME_WIDTH = 2.00    # M1 ground piece at both ends of the devices
 TOP_BAR     = 3.00    # M1 ground piece above the top device
 SPACE_M1    = 0.30
 SPACE_M2    = 0.30
-BASE_STUB   = 1.20    # base rail run out past the device end for its Via1
-BASE_STRAP  = 0.80    # M2 strap joining the three base rails
+BASE_STUB   = 1.80    # base rail run out past the device end for its Via1 array
+BASE_STRAP  = 1.40    # M2 strap joining the three base rails, 2.6 mA at 2 mA/um
+STUB_DROP   = 0.76    # base stub run down past the rail, so 0.87 mA meets 1 mA/um of M1
 BASE_TAIL   = 2.00    # base strap run below the devices to its port
 SIDE_GAP    = 4.00    # between the two sides' collector pieces
 
@@ -171,8 +172,8 @@ def draw_side(side, device, name):
     stub_y = (by0 + by1) / 2
     for k in range(DEVICES):
         y = stub_y + k * pitch
-        side.shape("Metal1", bx1 - 0.2, y - 0.22, bx1 + BASE_STUB, y + 0.22)
-        side.via_array("Via1", strap_x0, y - 0.22, strap_x1, y + 0.22)
+        side.shape("Metal1", bx1 - 0.2, y - 0.22 - STUB_DROP, bx1 + BASE_STUB, y + 0.22)
+        side.via_array("Via1", strap_x0, y - 0.22 - STUB_DROP, strap_x1, y + 0.22)
     tail = outline[1] - BASE_TAIL
     side.shape("Metal2", strap_x0, tail, strap_x1, stub_y + (DEVICES - 1) * pitch + 0.22)
     side.label("Metal2", f"base_{name}", (strap_x0 + strap_x1) / 2, tail + 0.5)

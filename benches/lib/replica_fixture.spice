@@ -58,7 +58,7 @@ Ccmpm   cmp_m    0  0.3p
 * Shunt driven by a main DAC at the same code
 * ---------------------------------------------------------------------------
 
-Xdac    dac_out d0 d1 d2 d3 d4 d5 dac_en vbp vbc vdd vdrive 0  base_dac
+Xdac    dac_out d0 d1 d2 d3 d4 d5 dac_en vdd vbp vbc vdd vdrive 0  base_dac
 Vib     dac_out  line_a  dc 0                        $ reads the shunt's base current
 Xfeed   line_a   ba    rf_inductor  l=300p q=15
 Rbb     bb       0     1k                            $ the other side stays off

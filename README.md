@@ -4,10 +4,12 @@ This IP is a single-pole double-throw switch for 125 to 155 GHz on IHP
 SG13G2, placed ahead of the first LNA of a radiometer receiver. Each throw
 has a quarter-wave shunt of three npn13G2 (Nx 10) in reverse saturation,
 driven from a 6-bit PMOS current-steering DAC on the drive rail. At start-up
-a successive-approximation search finds the lowest DAC code at which a 1/5
-replica of the shunt, six npn13G2 of Nx 1, shows an on-resistance under
-vref / I_F (3.4 ohm), and holds it for both sides. Calibration then powers
-down, and sel chooses the throw with no clock. The core (shunt pair, base
+a successive-approximation search finds the code at which a 1/5 replica of
+the shunt, six npn13G2 of Nx 1, shows an on-resistance under vref / I_F
+(3.4 ohm), and holds a code four above the last failing one for both sides,
+so that no code is decided twice. Only the bits of the held code draw
+current, so supply power follows the base drive that the part needs.
+Calibration then powers down, and sel chooses the throw with no clock. The core (shunt pair, base
 DAC and replica) is drawn from the kit's PCells, and every bench simulates
 it extracted.
 
@@ -43,22 +45,28 @@ rtl/sar_cal.sv. The table below lists them.
 | Block | File | Contents |
 |---|---|---|
 | shunt_pair | spice/shunt_pair.spice, layout/shunt_pair.py | three npn13G2 of Nx 10 per side, emitter stack up to TopMetal2, collector ground along each rail |
-| base_dac | spice/base_dac.spice, layout/base_dac.py | 6-bit cascoded PMOS DAC, 40 uA units of five 0.8 um fingers in a common-centroid row, steering to base or dump, base pull-down, its level shifters |
+| base_dac | spice/base_dac.spice, layout/base_dac.py | 6-bit cascoded PMOS DAC, 40 uA units of five 0.8 um fingers in a common-centroid row, a cascode gate switch a bit so that unused bits are off, steering to base or dump, base pull-down, its level shifters |
 | level_shifter | spice/level_shifter.spice | core to drive rail, settles off while vdd is down |
-| replica | spice/replica.spice, layout/replica.py | forced and twin replicas of six npn13G2 of Nx 1, their 1/5 DACs, I_F / 5 and the comparator input network |
+| replica | spice/replica.spice, layout/replica.py | forced and twin replicas of six npn13G2 of Nx 1, their 1/5 DACs, I_F / 5 and the comparator input network, the forced emitters sensed at the devices |
 | comparator | spice/comparator.spice | PMOS pair, NMOS mirror, common-source stage, parked low by its enable |
 | bias | spice/bias.spice | vbp and vbc branches of 100 uA with cap_cmim, comparator and replica sinks |
 | qwave_line | spice/qwave_line.spice | lumped pi of Q 20, 54.9 pH |
 | rf_inductor | spice/rf_inductor.spice | L with series R for a given Q at 140 GHz |
 | rf_path | spice/rf_path.spice | DC blocks, lines, 33 pH resonators and the drawn shunt loops around the shunts |
 | dicke_switch | spice/dicke_switch.spice | top level, base feeds, logic in and out through kit buffer cells |
-| sar_cal | rtl/sar_cal.sv, flow/ | reset and comparator synchronisers, 59-cycle search, its OpenROAD flow |
+| sar_cal | rtl/sar_cal.sv, flow/ | reset and comparator synchronisers, 59-cycle search with a verify four codes above the last failing code, cal_top, its OpenROAD flow |
 | dicke_shunt | va/dicke_shunt.va | Verilog-A model of one side of the shunt |
 
-The shunt's loop inductance (emitter stack and collector ground, 2.06 pH a
-side) is computed from the built GDS by scripts/shunt_loop.py, because
-extraction gives capacitance only. The benches simulate Magic's extraction
-of each drawn block with parallel fingers merged (scripts/merge_extracted.py).
+Extraction gives capacitance only, so what it can't see is computed from
+the built GDS. scripts/shunt_loop.py gives the shunt's loop inductance
+(emitter stack and collector ground, 2.06 pH a side), scripts/replica_wiring.py
+the resistance of the replica's force, sense and ground paths, which every
+bench simulates on split nets of the extracted replica, and
+scripts/current_density.py the current density of every drawn path over
+0.4 mA (doc/current_density.rst). The benches simulate Magic's extraction of
+each drawn block with parallel fingers merged and every device parameter
+kept (scripts/merge_extracted.py). The DNL row takes the finger-level
+extraction of base_dac, where every finger has its own mismatch draw.
 
 ## 2. Results
 
@@ -127,6 +135,7 @@ make test     # Python environment, logic image, measurement code tests (as .ci/
 Other targets: `make plot` (after `make`, a plot of the Touchstone files in
 build/sparam), `make flow` (the OpenROAD flow and the gate-level testbench
 into build/flow), `make drift-record` (doc/drift_model.rst) and
+`make current-density` (doc/current_density.rst from the built GDS) and
 `make datasheet RUN="..."` (the datasheet's plots and tables from the run
 folders of a whole `signoff run`, which RUN names).
 
@@ -148,6 +157,7 @@ The documents below are kept under doc/.
 | Document | Contents |
 |---|---|
 | doc/datasheet.rst | the datasheet, with every row of the last CI run and its plots |
+| doc/current_density.rst | every drawn DC path over 0.4 mA against the current-density limits, generated from the built GDS |
 | doc/drift_model.rst | loss and isolation from -20 to 85 C at held codes, with the model's shunts |
 | doc/design_review.rst | the findings of the reviews, each with its failing case, fix and covering test or run |
 | doc/crossings.rst | every block's shortest bench at the four range crossings outside the corners of CI |
