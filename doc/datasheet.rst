@@ -324,13 +324,17 @@ verdict. The blocks are listed below.
    * - base_dac
      - 63 units of five 0.8 um fingers in a common-centroid row with dummies, a cascode gate switch for each bit, eight level shifters inside
    * - replica
-     - forced and twin replicas of six npn13G2 of Nx 1 each, their 1/5 DACs one finger a unit
+     - forced and twin replicas of six npn13G2 of Nx 1 each, their 1/5 DACs one finger a unit, the forced emitters sensed at the devices and the divider returned on its own line to vss
 
 Extraction gives capacitance only, so the loop inductance of each shunt
 (emitter stack and collector ground) is computed from the built GDS by
 partial inductance with the kit's layer thicknesses (scripts/shunt_loop.py)
-and added to the passive network. It is 2.06 pH a side. The pictures below
-are of the built GDS.
+and added to the passive network. It is 2.06 pH a side. The resistance of
+the replica's force, sense and ground paths is extracted from the built GDS
+by scripts/replica_wiring.py and simulated on split nets of the extracted
+replica, and doc/current_density.rst tables every drawn path over 0.4 mA
+against the current-density limits. The pictures below are of the built
+GDS.
 
 .. image:: layout_shunt_pair.png
 
@@ -357,9 +361,14 @@ models (gate bench row).
 11. Verification status
 -----------------------
 
-signoff/pending is empty at the run of section 5. Every row of the
-specification, every drawn block and every planted fault is built, and no
-row waits on the simulator. The planted faults below are each applied to a
+Every row of the specification, every drawn block and every planted fault
+is built, and no row waits on the simulator. Two project rows over the tt
+mismatch samples were missed in the run of section 5 and stand on
+signoff/pending: supply_power_calibrated (6.06 mW at sample 8, whose replica
+first passes at code 38, against 6 mW) and calibration_code_typical (7 codes
+at sample 7, whose comparator offset the static sweep leaves out, against
+6). doc/failures/held_code_spread.rst gives their cause and attempts. The
+planted faults below are each applied to a
 copy of the project by the configuration named, and each must fail its
 check.
 
@@ -387,6 +396,10 @@ check.
      - dicke_switch
      - the verify flags a search in which no code passed
      - logic bench row
+   * - replica_tap_on_force_path
+     - dicke_switch
+     - the replica's sense tap moved back onto the force column in the layout
+     - replica wiring error row
 
 The function rows carry ngspice's VBIC transient defect in a saturated
 npn13G2 (tests/cases/vbic_saturated_transient.sp holds it at its smallest),

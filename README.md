@@ -70,47 +70,63 @@ extraction of base_dac, where every finger has its own mismatch draw.
 
 ## 2. Results
 
-The figures below come from the last whole CI run (`.ci/run` on a clean
-clone of commit 4ab606d), which ended with SIGNOFF PASS on all four
-configurations and an empty signoff/pending. The shunt pair, the base DACs
-and the replica are simulated from their extracted layouts (Magic's
-extraction with parallel fingers merged), with the loop inductance computed
-from the drawn shunt. The comparator, bias, level shifters outside the drawn
-blocks, kit buffers and the passive network are schematic, so signoff labels
-the rows "on the schematic". The model rows are the Verilog-A model's
-figures, fitted in the same run. doc/datasheet.rst gives every row of the
-run, generated from its run folders, and the tables below follow it.
+The figures below come from the whole CI run of commit bd87af6 (`.ci/run`
+on a clean clone). Its drawn blocks ended with SIGNOFF PASS, and the
+whole-IP configuration missed two project rows over the tt mismatch
+samples, which now stand on signoff/pending (section 2.1). The shunt pair,
+the base DACs and the replica are simulated from their extracted layouts
+(Magic's extraction with parallel fingers merged), with the loop inductance
+and the replica's wiring resistance computed from the drawn GDS. The
+comparator, bias, level shifters outside the drawn blocks, kit buffers and
+the passive network are schematic, so signoff labels the rows "on the
+schematic". The model rows are the Verilog-A model's figures, fitted in the
+same run. doc/datasheet.rst gives every row of the run, generated from its
+run folders, and the table below follows it.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Insertion loss, worst over 125 to 155 GHz (dB) | at most 3.5 | 2.30 | 2.89 | 3.00 | 1.94 |
-| Isolation, worst (dB) | at least 20 | 22.18 | 21.89 | 21.53 | 22.44 |
-| Return loss, common port (dB) | at least 10 | 16.48 | 12.70 | 12.54 | 18.31 |
-| Return loss, selected throw (dB) | at least 10 | 15.39 | 13.96 | 13.13 | 16.16 |
+| Insertion loss, worst over 125 to 155 GHz (dB) | at most 3.5 | 2.31 | 2.91 | 3.02 | 1.93 |
+| Isolation, worst (dB) | at least 20 | 22.26 | 21.90 | 21.51 | 22.63 |
+| Return loss, common port (dB) | at least 10 | 16.40 | 12.66 | 12.50 | 18.32 |
+| Return loss, selected throw (dB) | at least 10 | 15.23 | 13.82 | 13.01 | 16.35 |
 | Calibration cycles | at most 64 | 59 | 59 | 59 | 59 |
-| On-current error from 50 ns (%) | at most 2 | 0.17 | 0.20 | 0.43 | 0.17 |
-| Off-current residual from 50 ns (%) | at most 1 | 0.0004 | 0.0004 | 0.0003 | 0.0002 |
-| Function, 140 GHz burst isolation (dB) | at least 20 | 21.11 | 21.61 | 21.35 | 20.88 |
-| Function stand-in, .sp isolation at 140 GHz (dB) | at least 20 | 23.12 | 22.52 | 22.11 | 23.60 |
-| Model against transistors, loss at 140 GHz (dB) | at most 0.5 | 0.14 | 0.07 | 0.01 | 0.18 |
-| Model Ron at 2.52 mA of base current (ohm) | at most 4 | 3.08 | 3.69 | 3.93 | 2.51 |
-| Model Coff (fF) | 26.35 to 35.65 | 30.39 | 33.58 | 34.38 | 27.12 |
-| Replica Ron against shunt RF Ron (%) | within 10 | 2.49 | 1.58 | 2.59 | 7.74 |
-| Held code less lowest passing code | within 5 | 2 | 0 | 0 | 1 |
+| On-current error from 50 ns (%) | at most 2 | 0.14 | 0.20 | 0.20 | 0.13 |
+| Off-current residual from 50 ns (%) | at most 1 | 0.0004 | 0.0006 | 0.0003 | 0.0002 |
+| Function, 140 GHz burst isolation (dB) | at least 20 | 21.36 | 21.60 | 21.34 | 21.42 |
+| Function stand-in, .sp isolation at 140 GHz (dB) | at least 20 | 23.19 | 22.51 | 22.10 | 23.77 |
+| Model against transistors, loss at 140 GHz (dB) | at most 0.5 | 0.14 | 0.06 | 0.005 | 0.18 |
+| Replica Ron against shunt RF Ron (%) | within 10 | 2.69 | 1.75 | 2.82 | 7.90 |
+| Threshold error of the replica's wiring (%) | within 1 | 0.08 | 0.01 | 0.02 | 0.12 |
+| Held code less lowest passing code | within 5 | 5 | 0 | 0 | 4 |
+| DAC base current at code 0, enabled (uA) | at most 5 | 0.00003 | 0.00000004 | 0.0005 | 0.008 |
 
-The rows with eight fixed-seed mismatch samples at tt gave supply power
-after calibration of 8.80 to 9.25 mW (at most 12), burst isolation of 20.59
-to 22.81 dB and its .sp stand-in of 22.73 to 23.68 dB (at least 20), a
-comparator offset of 1.67 mV at three sigma (at most 2), DAC DNL of 0.05 to
-0.37 LSB (at most 0.5) and replica Ron of 2.92 to 3.42 ohm at three sigma
-(2.73 to 3.70). The calibration logic routes with no violation and has
-9.69 ns of setup and 0.13 ns of hold slack, the worse of the slow and fast
-corners with a 5% derate, and its self-checking testbench passes on the
-routed netlist. A part calibrated at -20 C with vref 3% high keeps 21.03 dB
-of isolation at 85 C. Each drawn block passes DRC, LVS and its own row, and
-the four planted faults are caught. The isolation stretch row (26 dB) is
-missed at every corner. The run took 77.8 minutes of CPU (4616 s user and
-54 s system, 13.0 minutes on 8 cores).
+With eight fixed-seed mismatch samples at tt the run gave supply power
+after calibration of 3.29 to 6.06 mW (4.15 mW on average, held codes 20 to
+41), burst isolation of 21.08 to 22.39 dB and its .sp stand-in of 22.85 to
+23.68 dB (at least 20), no cal_fail, a comparator offset of 1.67 mV at three
+sigma (at most 2), DAC DNL of 0.05 to 0.13 LSB on the finger-level
+extraction (at most 0.5) and replica Ron of 2.92 to 3.42 ohm at three sigma
+(2.73 to 3.70). Calibrated at tt at -20 C and 85 C the part held codes 3
+and 6 above the lowest passing one, without cal_fail. The logic bench's
+noisy comparator flagged none of 1,000 healthy parts at the measured noise
+(at most 1%). The calibration logic routes with no violation and has 9.70 ns
+of setup and 0.13 ns of hold slack, and its self-checking testbench passes
+on the routed netlist. A part calibrated at -20 C with vref 3% high keeps
+21.34 dB of isolation at 85 C. Every drawn path over 0.4 mA meets the
+current-density limits (doc/current_density.rst). Each drawn block passes
+DRC, LVS and its own row, and the five planted faults are caught. The
+isolation stretch row (26 dB) is missed at every corner. The run took 71.5
+minutes of CPU (4240 s user and 50 s system, 11.0 minutes on 8 cores).
+
+### 2.1 Open rows
+
+The rows below are missed and stand on signoff/pending, with their
+attempts in doc/failures/held_code_spread.rst.
+
+| Row | Limit | Best figure | Cause |
+|---|---|---|---|
+| supply_power_calibrated | at most 6 mW at every tt sample | 6.06 mW at sample 8 | that sample's replica first passes at code 38, and the guard holds 41 |
+| calibration_code_typical | held code at most 6 above the lowest passing code | 7 at sample 7 | the sample's comparator offset is left out of the static sweep |
 
 The plot below, generated by scripts/datasheet_plots.py from the same run,
 shows both states at tt and at ss_hot after calibration.
