@@ -39,9 +39,14 @@ $(VENV)/ready: requirements.txt
 
 layout: $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(DRAWN),$(patsubst layout/%.py,%,$(wildcard layout/*.py))))
 
+# The kit's PCell library writes and deletes fixed files under /tmp when it
+# loads, so two KLayout runs at once (a fault's copy beside the project, or
+# make -j) can fail. Every run that loads it takes this lock.
+PCELL_LOCK := flock /tmp/sg13g2_pycell.lock
+
 $(BUILD)/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) $< $@
+	$(PCELL_LOCK) $(PYTHON_EXE) $< $@
 
 # shunt loop inductance from the drawn stack, since extraction gives capacitance only
 layout: $(BUILD)/layout/shunt_loop.spice
