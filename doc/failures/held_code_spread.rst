@@ -4,7 +4,8 @@ Held code and power over the tt mismatch samples
 1. Failure
 ----------
 
-In the CI run of commit bd87af6 on a clean clone, two project rows over the
+In the CI runs of commits bd87af6 and 22c20f1 on a clean clone (the same
+figures in both), two project rows over the
 eight tt mismatch samples were missed, on the extracted core. The table
 below gives the calibration of each sample from the cal and function
 benches of that run (held code, supply power after calibration, and the

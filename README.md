@@ -70,10 +70,10 @@ extraction of base_dac, where every finger has its own mismatch draw.
 
 ## 2. Results
 
-The figures below come from the whole CI run of commit bd87af6 (`.ci/run`
-on a clean clone). Its drawn blocks ended with SIGNOFF PASS, and the
-whole-IP configuration missed two project rows over the tt mismatch
-samples, which now stand on signoff/pending (section 2.1). The shunt pair,
+The figures below come from the whole CI run of commit 22c20f1 (`.ci/run`
+on a clean clone, exit 0). Its drawn blocks ended with SIGNOFF PASS, and the
+whole-IP configuration with SIGNOFF OPEN, because two project rows over the
+tt mismatch samples are missed and stand on signoff/pending (section 2.1). The shunt pair,
 the base DACs and the replica are simulated from their extracted layouts
 (Magic's extraction with parallel fingers merged), with the loop inductance
 and the replica's wiring resistance computed from the drawn GDS. The
@@ -115,8 +115,8 @@ on the routed netlist. A part calibrated at -20 C with vref 3% high keeps
 21.34 dB of isolation at 85 C. Every drawn path over 0.4 mA meets the
 current-density limits (doc/current_density.rst). Each drawn block passes
 DRC, LVS and its own row, and the five planted faults are caught. The
-isolation stretch row (26 dB) is missed at every corner. The run took 71.5
-minutes of CPU (4240 s user and 50 s system, 11.0 minutes on 8 cores).
+isolation stretch row (26 dB) is missed at every corner. The run took 79.9
+minutes of CPU (4738 s user and 55 s system, 12.2 minutes on 8 cores).
 
 ### 2.1 Open rows
 
