@@ -299,3 +299,19 @@ The CI run of commit 4ab606d on a clean clone, with both changes, took 77.8
 minutes of CPU (4616 s user, 54 s system, 13.0 minutes on 8 cores). Its
 function rows read 20.88 dB at ff_hot (20.87 before), 21.35 dB at ss_hot
 (21.36) and 20.59 to 22.81 dB over the tt samples (20.59 to 22.80).
+
+9. Calibrations at the ends of the temperature range
+----------------------------------------------------
+
+The held_code bench adds two calibrations with a static walk (tt at -20 and
+85 C), about 80 s of CPU each when run alone, and the comparator bench's
+overdrive sweep and .noise take about 10 s a run in place of 1.7 s. Two cuts
+pay for them without changing what a row measures. The static walk starts
+three codes under the held code, where the guard puts the lowest passing
+code, in place of at the held code; every step is an operating point of
+about 4 s, and at tt at 85 C the walk fell from seven steps to four. The
+command benches stop their calibration transient at 6.3 us, 150 ns after
+cal_done, in place of 6.6 us. The CI run of commit 22c20f1 on a clean clone
+took 79.9 minutes of CPU (4738 s user, 55 s system, 12.2 minutes on 8
+cores), and the run of bd87af6, with the same benches, 71.5 minutes; the
+spread between runs of one commit noted above covers the difference.
