@@ -78,7 +78,7 @@ def main():
 
     print(f"code = {code}")
     print(f"cal_fail = {failed}")
-    print(f"lowest_passing = {63 if lowest is None else lowest}")
+    print(f"lowest_passing = {calibration.LAST_CODE if lowest is None else lowest}")
     print(f"code_offset = {calibration.code_offset(code, lowest)}")
     print(f"through_loss_db = {max(loss for _, loss in figures):.4f}")
     print(f"isolation_db = {min(iso for iso, _ in figures):.4f}")

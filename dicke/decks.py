@@ -213,8 +213,7 @@ def replica_walk(setting, code, check, sources="Rcom     common    0        50",
     and the main DACs off as during the search; after runs in the same deck once the walk has ended."""
     params = f"st_code={code} st_rcode=1 st_rep_en=1 st_cmp_en=1 st_en_a=0 st_en_b=0 st_done=0 st_fail=0 st_top=0"
     body = WALK_BODY.format(sources=sources.strip() + "\n", save=save, start=calibration.walk_start(code),
-                            last=calibration.LAST_CODE,
-                            after=after)
+                            last=calibration.LAST_CODE, after=after)
     text = ngspice.run(deck(setting, f"replica walk at {setting.corner}", body, logic="static", params=params),
                        setting.folder, "static")
     same_sample(ngspice.values(text, ["static_check"])["static_check"], check)
