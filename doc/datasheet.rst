@@ -182,11 +182,15 @@ with the extracted transistors. The rows of the calibration logic's flow
 The insertion loss, isolation and return loss rows are the worst over 125 to
 155 GHz of both states. Power is taken over the last 200 ns of the
 calibration transient, after cal_done, and follows the held code, which the
-table of supply power against the held code gives for every tt sample. The function rows drive a 140 GHz
-burst into the unselected throw of the whole IP in a 0.18 ps transient after
-calibration. Because ngspice's VBIC transient reads a saturated shunt's Ron
-high, .sp isolation of the same held state and sample stands beside it
-(function sp rows). The isolation stretch row (26 dB) is printed only.
+table of supply power against the held code gives for every tt sample. The
+eight samples of that table do not bound the spread. The held code follows
+the replica's own mismatch and the comparator's offset, so a typical part
+can hold any code up to 63, and its power rises with the code. The function
+rows drive a 140 GHz burst into the unselected throw of the whole IP in a
+0.18 ps transient after calibration. Because ngspice's VBIC transient reads
+a saturated shunt's Ron high, .sp isolation of the same held state and
+sample stands beside it (function sp rows). The isolation stretch row
+(26 dB) is printed only.
 
 The plot below shows both states at tt and at ss_hot after calibration, from
 the Touchstone files of the sparam bench of the same run.

@@ -102,7 +102,10 @@ run folders, and the table below follows it.
 
 With eight fixed-seed mismatch samples at tt the run gave supply power
 after calibration of 3.29 to 6.06 mW (4.15 mW on average, held codes 20 to
-41), burst isolation of 21.08 to 22.39 dB and its .sp stand-in of 22.85 to
+41). These eight samples do not bound the spread. The held code follows the
+replica's own mismatch and the comparator's offset, so a typical part can
+hold any code up to 63, and its power rises with the code. The same samples
+gave burst isolation of 21.08 to 22.39 dB and its .sp stand-in of 22.85 to
 23.68 dB (at least 20), no cal_fail, a comparator offset of 1.67 mV at three
 sigma (at most 2), DAC DNL of 0.05 to 0.13 LSB on the finger-level
 extraction (at most 0.5) and replica Ron of 2.92 to 3.42 ohm at three sigma
